@@ -1,0 +1,56 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := ota int1_sc int2_sc comparator clockgen bias testmux
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/emmsd.toml
+
+COSIM := build/ctrl/emmsd_ctrl_cosim
+
+.PHONY: all setup netlists cosim test uc1 overlap clean
+
+all: netlists cosim
+
+setup: build/.setup
+
+build/.setup: scripts/setup.sh
+	@mkdir -p build
+	bash scripts/setup.sh
+	@touch $@
+
+test: setup all
+	tests/run
+
+uc1: setup all
+	signoff sim $(CONFIG) uc1 --corner tt
+
+netlists: $(NETLISTS)
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/emmsd_ctrl.sv benches/emmsd_ctrl_cosim.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -Wall -o $@ $^
+
+# xschem writes the top level as a subcircuit with top_is_subckt, and exits 0 even
+# when a symbol is missing, so the netlist is checked for its .ends
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ \
+	  || { cat build/netlist/$*.log; rm -f $@; echo "netlist of $* is incomplete"; exit 1; }
+	@! grep -i 'not found\|error' build/netlist/$*.log \
+	  || { rm -f $@; echo "xschem reported a problem in $*"; exit 1; }
+
+clean:
+	rm -rf build
+
+# RECORDED RUNS
+# Results are committed under doc/results with the command that made them.
+
+overlap: setup netlists
+	@mkdir -p doc/results
+	{ echo "# make overlap: clockgen bench, schematic, $$(date -u +%Y-%m-%d)"; \
+	  signoff sim $(CONFIG) clockgen --corner ff_hot --at temp=-40 --samples 0; \
+	  signoff sim $(CONFIG) clockgen --corner ss_cold --at temp=125 --samples 0; \
+	} 2>&1 | tee doc/results/overlap.txt

@@ -1,0 +1,102 @@
+import os
+import subprocess
+import sys
+import tempfile
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(os.path.dirname(HERE), "scripts", "leaky_fit.py")
+CASES = os.path.join(HERE, "cases")
+
+
+def write_record(path, pole, gain, offset, cycles=40, swap_decision=False):
+    """State of a leaky integrator around DCLK edges, with a decision held through each cycle."""
+    period = 1e-6
+    vdd = 1.2
+    bits = [1, 0, 1, 1, 0]
+    state = 0.05
+    rows = []
+    for n in range(cycles):
+        y = bits[n % 5]
+        vin = 0.1
+        vref = 0.5
+        decision = vdd if (y ^ swap_decision) else 0.0
+        after = pole * state + gain * (vin - vref * (2 * y - 1)) + offset
+        # DCLK rises at n + 0.5 and falls at n + 0.85, the state kicks by a third of
+        # the step as DCLK rises and moves on after it
+        kick = state + (after - state) / 3
+        for phase, dclk, level in ((0.2, 0.0, state), (0.45, 0.0, state), (0.49, 0.0, state),
+                                   (0.51, vdd, kick), (0.7, vdd, after), (0.84, vdd, after),
+                                   (0.86, 0.0, after)):
+            time = (n + phase) * period
+            rows.append([time, vdd, dclk, decision, 0.6 + level / 2, 0.6 - level / 2,
+                         0.6 + vin / 2, 0.6 - vin / 2, 0.85, 0.35])
+        state = after
+    with open(path, "w") as handle:
+        handle.write("time v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vinp) v(vinn) v(vrefp) v(vrefn)\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+def main():
+    passed = failed = 0
+    expected_misses = set()
+
+    def check(name, condition, detail=""):
+        nonlocal passed, failed
+        if condition:
+            passed += 1
+            print(f"ok    {name}")
+        elif name in expected_misses:
+            print(f"miss  {name} (listed) {detail}")
+        else:
+            failed += 1
+            print(f"FAIL  {name} {detail}")
+
+    with tempfile.TemporaryDirectory() as scratch:
+        record = os.path.join(scratch, "record.txt")
+
+        # KNOWN ANSWERS, LEAK AND GAIN IN BOTH ORDERS OF SIZE
+        for pole, gain, offset in ((0.9992, 0.4975, 0.001), (0.95, 0.51, -0.002)):
+            write_record(record, pole, gain, offset)
+            status, figures, text = run("--file", record, "--skip", "2", "--before", "30e-9")
+            check(f"gain_{gain}", status == 0 and abs(figures.get("gain", 0) - gain) < 1e-6, text)
+            check(f"pole_{pole}", status == 0 and abs(figures.get("pole", 0) - pole) < 1e-6, text)
+            check(f"offset_{offset}", status == 0
+                  and abs(figures.get("fit_offset_mv", 0) - 1e3 * offset) < 1e-3, text)
+
+        # READ AT THE EDGE ITSELF, THE KICK BIASES THE GAIN
+        status, figures, text = run("--file", record, "--skip", "2", "--before", "0")
+        check("edge_kick_detected", status != 0 or abs(figures.get("gain", 0) - 0.51) > 1e-3, text)
+        status, _, text = run("--file", record, "--before", "-1e-9")
+        check("fails_on_negative_before", status != 0, text)
+
+        # DECISION OF THE WRONG SENSE GIVES THE WRONG GAIN
+        write_record(record, 0.999, 0.5, 0.0, swap_decision=True)
+        status, figures, text = run("--file", record, "--skip", "2", "--before", "30e-9")
+        check("swapped_decision_detected", status != 0 or abs(figures.get("gain", 0) - 0.5) > 0.1, text)
+
+        # BAD INPUT MUST FAIL
+        write_record(record, 0.999, 0.5, 0.0, cycles=6)
+        status, _, text = run("--file", record, "--skip", "4")
+        check("fails_on_too_few_edges", status != 0, text)
+        status, _, text = run("--file", os.path.join(scratch, "missing.txt"))
+        check("fails_on_missing_file", status != 0, text)
+        for case in ("garbled.txt", "no_dout.txt", "short_row.txt"):
+            status, _, text = run("--file", os.path.join(CASES, case))
+            check(f"fails_on_{case}", status != 0, text)
+
+    print(f"leaky_fit: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

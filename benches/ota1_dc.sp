@@ -2,15 +2,16 @@ OTA DC gain at the integrator-1 operating point
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-vcmo vcmo_source 0 {vdd/2}
-rcmo vcmo_source vcmo 10k
-iib ib 0 1u
+* the bias block has a supply of its own, so i(vdd) is the OTA's alone
+vddbias vddb 0 {vdd}
+xbias ib ib_spare vcmi vcmo vddb 0 bias
+* the spare output sinks into the same diode as an OTA's reference input
+xspare ib_spare ib_spare vddb vddb sg13_lv_pmos w=8u l=2u ng=4 m=1
 
-* INPUTS AT 0.30 V COMMON MODE
+* INPUTS AT VCMI
 vdiff diff 0 0
-vcmi cmi 0 0.3
-ep inp_source cmi diff 0 0.5
-en inn_source cmi diff 0 -0.5
+ep inp_source vcmi diff 0 0.5
+en inn_source vcmi diff 0 -0.5
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
@@ -54,7 +55,7 @@ dc vdiff $&low $&high 2u
 let vod = v(outp)-v(outn)
 let slope = deriv(vod)
 let supply = -i(vdd)
-let vocm = (v(outp)+v(outn))/2-v(vcmo_source)
+let vocm = (v(outp)+v(outn))/2-v(vcmo)
 meas dc slope_rest find slope when vod=0
 meas dc supply_rest find supply when vod=0
 meas dc vocm_rest find vocm when vod=0

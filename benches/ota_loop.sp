@@ -2,10 +2,7 @@ OTA differential and common-mode loop gains in both integrators' phase-2 network
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-vcmo vcmo_source 0 {vdd/2}
-rcmo vcmo_source vcmo 10k
-iib1 ib1 0 1u
-iib2 ib2 0 1u
+xbias ib1 ib2 vcmi vcmo vdd 0 bias
 
 * Summing nodes are held at 0.30 V (int1) and 0.30+0.6-VDD/2 V (int2) through 1 GOhm
 * dividers from the outputs, which also keep the outputs balanced at DC.

@@ -4,7 +4,7 @@ int1_step: integrator 1 settling after a 0.25 V differential step
 .include benches/int1_fixture.spice
 
 * carries the solver through the gaps where both plates of Cs float
-.options abstol=1e-10
+.options abstol=1e-9
 
 * D toggles each cycle just after P1 rises, so the output steps by 0.25 V each phase 2
 vds ds 0 pulse(0 {vdd} 30n 2n 2n {period-2n} {2*period})

@@ -43,4 +43,45 @@ and so ``share`` = Cp/Cs.
 Side by side at typical
 -----------------------
 
-See the table in the README, which names the runs.
+Both columns are for integrator 1 at tt, 1.2 V, 27 C, on the schematic with
+estimated wire loads and without mismatch. The simulated column comes from
+``signoff sim signoff/emmsd.toml int1_gain --corner tt --at temp=27 --samples 0``.
+The equation column takes A = 60.9 dB (1111) from
+``signoff sim signoff/emmsd.toml ota1_dc --corner tt --at temp=27 --samples 0``,
+Cs = 750.0 fF and Cp = 13.5 fF from the capacitance probes of the same
+``int1_gain`` run, and Ci = 1501 fF (four 375 fF units and the 1 fF output
+coupling drawn in int1_sc). The OTA input capacitance Cg was not measured. It
+cancels in the pole to first order, and any value from 0 to 200 fF moves alpha
+gamma by less than 0.0001, so the table gives the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Equations (12) to (15)
+     - Simulated
+   * - alpha
+     - 0.49955
+     - not separable from gamma in a transient
+   * - gamma
+     - 0.99942 to 0.99954
+     - not separable from alpha in a transient
+   * - charge-transfer gain, alpha gamma
+     - 0.49926 to 0.49932
+     - 0.4988
+   * - pole, gamma eta
+     - 0.99954 (leak 457 ppm)
+     - 0.99957 (leak 433 ppm)
+   * - Cp/Cs
+     - 0.0179 (from the probes)
+     - 0.0179
+   * - rho, alpha (1 + Cp/Cs)
+     - 0.5085
+     - 0.5078, from the fitted gain
+
+The fitted gain is 0.1 % below the equations. The equations take the OTA gain at
+rest, while in this bench integrator 1 swings up to 0.2 V a side, where the gain
+falls: ``ota1_dc`` gives 56.7 dB at ±0.343 V a side against 60.9 dB at rest
+(tt, 27 C), and an effective A of about 670 accounts for the whole difference.
+That loss is the reason the model will take the gain as a function of output
+voltage.

@@ -4,10 +4,10 @@ int1_gain: charge-transfer gain and leaky-integrator parameters of integrator 1
 .include benches/int1_fixture.spice
 
 * Gear at the default tolerance fits the same gain as at 1e-4 to 0.01 % in
-* half the time. Trapezoidal integration rings here and biases the leak. A
-* current tolerance of 1 nA carries the solver through the gaps where both
-* plates of a sampling capacitor float.
-.options reltol=1e-3 abstol=1e-9
+* half the time. Trapezoidal integration rings here and biases the leak. KLU's
+* pivoting carries the solver through the gaps where both plates of a sampling
+* capacitor float.
+.options reltol=1e-3 klu
 
 * DECISION PATTERN 1 0 1 1 0
 * A density of 0.6 balances a 0.1 V input, so the state walks over five levels

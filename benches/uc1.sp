@@ -4,9 +4,9 @@ uc1: telemetry conversion of a 100 mV differential DC input
 .include benches/modulator_fixture.spice
 
 * The tolerance of the block benches doubles the points at each clock edge,
-* and the count needs far less. A current tolerance of 1 nA carries the
-* solver through the gaps where both plates of a sampling capacitor float.
-.options reltol=1e-3 abstol=1e-9
+* and the count needs far less. KLU's pivoting carries the solver through the
+* gaps where both plates of a sampling capacitor float.
+.options reltol=1e-3 klu
 
 * TEST LOW THROUGH A KIT BUFFER
 vtm tms 0 0

@@ -5,9 +5,9 @@ uc2: production test with the controller in Icarus
 .include benches/modulator_fixture.spice
 
 * The tolerance of the block benches doubles the points at each clock edge,
-* and the count needs far less. A current tolerance of 1 nA carries the
-* solver through the gaps where both plates of a sampling capacitor float.
-.options reltol=1e-3 abstol=1e-9
+* and the count needs far less. KLU's pivoting carries the solver through the
+* gaps where both plates of a sampling capacitor float.
+.options reltol=1e-3 klu
 
 * TESTER
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})

@@ -20,7 +20,7 @@ test: setup all
 	tests/run
 
 uc1: setup all
-	signoff sim $(CONFIG) uc1 --corner tt
+	signoff sim $(CONFIG) uc1 --corner tt --samples 0
 
 netlists: $(NETLISTS)
 

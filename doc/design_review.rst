@@ -35,8 +35,9 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - The offset bench uses 56 cycles corrected by integrator 1's state change.
        Planted faults aim at block rows. One 300-cycle run is timed.
      - Wall times in the README (one ``uc1`` run at tt on one thread, seconds per
-       cycle, the whole CI run)
-     - run
+       cycle, the whole CI run). One run takes 17.7 minutes, over the 8-minute
+       budget.
+     - run (budget missed)
    * - 3
      - Each side of a folded cascode slews at Itail/(2 CL), half the first estimate,
        and the charge that integrator 2's Cs draws from integrator 1 in phase 1
@@ -94,14 +95,14 @@ needs is not built yet (it then stands in ``signoff/pending``).
        mode.
      - ``uc1`` and ``uc2`` print ``vsum1_cm`` and ``vsum2_cm``; ``test_count`` at
        ss_cold
-     - run
+     - run (some runs stop in ngspice)
    * - 10
      - DCLK's edge was not named although the controller samples DOUT on it.
      - minor
      - DCLK rises with P2, giving DOUT about 400 ns of setup and 490 ns of hold.
      - ``uc2`` prints the controller's ``count`` beside the bench's own
        ``bench_ones`` over the same cycles, at every corner
-     - run
+     - run (equal in the three runs that completed)
    * - 11
      - Once integrator 1 is drawn, its two leaf cells would be extracted apart and
        joined by SPICE, so the wiring between the OTA and the capacitor array

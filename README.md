@@ -90,6 +90,11 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Main job: the telemetry conversion (use case 1) at typical, printing the ones density and the supply current | `make uc1` |
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
+Note that `make uc1` does not complete today: the nominal run at tt stops in
+ngspice with a too small time step at 147 µs (one thread, 8.4 minutes, KLU
+solver), the open problem in the design notes. Mismatch sample 1 of the same
+bench completes in the CI signoff run.
+
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
 ngspice's d_cosim and runs the measurement tests. CI (`.ci/run`) then runs

@@ -5,6 +5,12 @@
 
 .param period={1/1.024meg}
 
+* SOLVER
+* The tolerance of the block benches doubles the points at each clock edge,
+* and the count needs far less. KLU's pivoting carries the solver through the
+* gaps where both plates of a sampling capacitor float.
+.options reltol=1e-3 klu
+
 * SUPPLIES
 * The supplies ramp up from zero and every transient starts with uic, because
 * the operating point of the switched loop does not converge at every corner.

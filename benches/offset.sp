@@ -5,11 +5,6 @@ offset: input-referred offset from a short record of the modulator
 .param vind=0
 .include benches/modulator_fixture.spice
 
-* The tolerance of the block benches doubles the points at each clock edge,
-* and the count needs far less. KLU's pivoting carries the solver through the
-* gaps where both plates of a sampling capacitor float.
-.options reltol=1e-3 klu
-
 vtm tms 0 0
 xtest test tms vdig 0 sg13g2_buf_1
 

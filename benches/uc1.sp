@@ -3,11 +3,6 @@ uc1: telemetry conversion of a 100 mV differential DC input
 .param vind=0.1
 .include benches/modulator_fixture.spice
 
-* The tolerance of the block benches doubles the points at each clock edge,
-* and the count needs far less. KLU's pivoting carries the solver through the
-* gaps where both plates of a sampling capacitor float.
-.options reltol=1e-3 klu
-
 * TEST LOW THROUGH A KIT BUFFER
 vtm tms 0 0
 xtest test tms vdig 0 sg13g2_buf_1

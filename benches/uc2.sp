@@ -4,11 +4,6 @@ uc2: production test with the controller in Icarus
 .param vind=0.1
 .include benches/modulator_fixture.spice
 
-* The tolerance of the block benches doubles the points at each clock edge,
-* and the count needs far less. KLU's pivoting carries the solver through the
-* gaps where both plates of a sampling capacitor float.
-.options reltol=1e-3 klu
-
 * TESTER
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
 vtm tms 0 pwl(0 0 3u 0 3.002u {vdd})

@@ -5,7 +5,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim test uc1 overlap clean
+.PHONY: all setup netlists cosim test uc1 overlap robust clean
 
 all: netlists cosim
 
@@ -54,3 +54,10 @@ overlap: setup netlists
 	  signoff sim $(CONFIG) clockgen --corner ff_hot --at temp=-40 --samples 0; \
 	  signoff sim $(CONFIG) clockgen --corner ss_cold --at temp=125 --samples 0; \
 	} 2>&1 | tee doc/results/overlap.txt
+
+# Eight seeded records of 64 cycles at each corner; every one must run through.
+robust: setup netlists
+	@mkdir -p doc/results
+	{ echo "# make robust: short uc1 records, schematic, tree $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	  tclsh scripts/robust.tcl; \
+	} 2>&1 | tee doc/results/robust.txt

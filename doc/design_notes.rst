@@ -43,24 +43,39 @@ Timestep too small on the reference pins
    *Fix*: the benches model each driven pin with 1 pF of pad and ESD capacitance,
    and every bench stays on gear integration.
 
-Timestep too small while both plates of Cs float (open)
-   *Symptom*: mismatch samples of uc1, uc2, offset and int1_gain stop with a too
-   small timestep at VREFP, CLK or a bias node, mostly a few nanoseconds after a
-   CLK edge. Which samples stop changes with every solver setting.
-   *Cause*: not found yet. Between P2 and P1 both plates of each sampling
-   capacitor float, and the reference switch's charge injection lifts the bottom
-   plate by 70 mV, which makes these gaps the first suspect.
-   *Tried*: trapezoidal integration (more stops), a current tolerance of 0.1 and
-   1 nA, 1 TΩ shunts on every node, backward Euler, and the KLU solver. KLU ran
-   every failing int1_gain case through, and all 60 int1_gain runs of the CI
-   signoff run completed with it; the gain of the formerly failing cases agrees
-   with a run at reltol 1e-4 to 0.01 %. The modulator records still stop in part
-   of their samples (see signoff/pending). int1_step keeps the sparse solver
-   with ``abstol=1e-9``, with which all its runs completed.
-   *Next*: a keeper on the floating plates is not an option, since it would leak
-   charge; the candidates are reltol 1e-4 on the modulator records (about 2.5
-   times slower, and it ran through the cases tried), and softer gate edges on
-   the reference switches.
+Records end in NaN as phase 1 starts (open)
+   *Symptom*: uc1, uc2 and offset records stop with "timestep too small", 6 to 9 ns
+   after a rising CLK edge, as P1 rises and the comparator fires. With
+   ``set ngdebug`` every node is NaN at every step size down to 2.5e-20 s.
+   ``make robust`` (eight seeded 64-cycle uc1 records at each corner) completed
+   9 of 24 records on the first circuit.
+   *Cause*: found in part. The step accepted before a stop is 0.5 to 1.4 ns long,
+   grown over the slow delay ramps of the clock generator, and the next one is
+   rejected and retried over a thousand times at shorter steps. The retries do not
+   start from the last accepted point: ngspice hands the kit's OSDI devices the
+   solver's last iterate, and a rejected step leaves the failed iterate there. A
+   PSP device with its gate current on gives NaN at such iterates (one NMOS at
+   1 MV on the gate and 100 kV on the drain gives NaN, and a finite current with
+   the gate current off), and from then on every retry starts from NaN. The last
+   accepted point itself is clean: every MOS biased alone at its terminal voltages
+   there, and driven alone along its recorded waveforms, gives finite currents.
+   Which gate currents take part changes with every setting, as any change moves
+   the step sequence. With the gate current off in the comparator's 25 devices a
+   150 µs record at ss_cold ran through, and with it on in any one of several
+   small groups of those devices (the tail and input pair, the StrongARM's PMOS
+   pair, the latch's input inverters) it stopped again.
+   *Tried*: three changes to the comparator, run in copies of the decks and not
+   kept. A latch of weak cross-coupled inverters with NMOS set and reset in place
+   of the NOR latch, which removed the state flip seen in the last accepted step of
+   some stops, still stopped in 150 µs records at tt (92.8 µs) and ss_cold
+   (27.4 µs). The same latch with the StrongARM tail precharged high stopped at
+   2.0 µs (tt) and 14.7 µs (ss_cold). 24 fF of cap_cmim on the StrongARM outputs,
+   which slows the regeneration to about a nanosecond, gave 19 of 24 in
+   ``make robust`` against 22 of 24 without it.
+   *Fix so far*: the clock generator without RC delay lines raised ``make robust``
+   to 22 of 24 (doc/results). The rows whose runs still stop stand in
+   signoff/pending with a reason that starts with 'tool:', and ``make robust``
+   stands in for them.
 
 Comparisons in ngspice control blocks
    *Symptom*: uc2 printed a count of 0 and left files named ``half`` behind.

@@ -1,0 +1,1 @@
+robust: a run folder whose log is missing

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built: what was seen,
-why, and what changed.
+Each entry is a failure met while the circuit was built or reworked: what was
+seen, why, and what changed.
 
 Integrator switched-capacitor cells
 -----------------------------------
@@ -165,3 +165,29 @@ Unequal early leads
    *Symptom*: phase 2's lead was 0.7 ns longer than phase 1's.
    *Cause*: the delayed phase-2 node drove 3.6 times the gate load.
    *Fix*: a late NAND with predrivers, so each delayed node drives one gate.
+
+Clock generator cost a third of the modulator's CPU
+   *Symptom*: a 300-cycle uc1 record at tt took 14 to 18 minutes, and most time
+   points of each cycle fell in the few nanoseconds around the two clock edges.
+   *Cause*: the clock generator held 86 transistors and four rppd and cap_cmim
+   delay lines, a third of the modulator's devices, and its chains switched at
+   every edge.
+   *Fix*: a cell of 46 transistors and no passives. Each enable passes its clock
+   through a long PMOS gated by the other phase's last line (P1 or P2), which sets
+   the gap and leaves no node between two off devices. The operating point then
+   converges at ss, -40 C without a ``.nodeset``, where a version with series NOR
+   and NAND stacks failed with NaN on every node. The selected gated complement
+   line is pulled low through P2B, and the other one is held high. The
+   ``.nodeset`` and the late NAND of the two entries above went with the old
+   cell. The clockgen bench at tt takes 14 to 19 s against 33 to 37 s for the
+   old cell, both on a loaded machine.
+
+Early lead from the line drivers spread 2.8 times
+   *Symptom*: with the late lines chained from the early ones, the lead ran from
+   0.87 ns at ff, 1.32 V, -40 C to 2.70 ns at ss, 1.14 V, 125 C, wider than the
+   1 to 3 ns window.
+   *Cause*: every stage of that chain drives a 100 fF line, whose estimate moves by
+   ±10 % with the capacitor corner on top of the 2.3 times spread of the devices.
+   *Fix*: two long-channel inverters per phase, loaded by gates only, set the
+   lead, and the early and late drivers are equal. ``make overlap`` gives
+   1.14 to 2.73 ns.

@@ -47,13 +47,13 @@ C {lab_pin.sym} 740 0 0 1 {name=l16 lab=VSS}
 T {minimum} 680 50 0 0 0 0.2 0.2 {}
 T {PHASE 1 ENABLE AND DELAY} -60 290 0 0 0 0.5 0.5 {}
 T {Each enable passes its clock through a long PMOS gated by the other late phase instead of a series stack, so no node sits between two off devices and the DC solution converges at ss, -40 C without a nodeset.} -60 200 0 0 0 0.25 0.25 {}
-T {The lead comes from two long-channel inverters that drive only gates, so it does not move with the line loads.} -60 240 0 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5 l=2.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {The lead comes from two skewed inverters that drive only gates, so it does not move with the line loads. Only their turn-off edges are slow, so the late lines turn on with the early ones.} -60 240 0 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=CLK}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=P2}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=ENABLE1}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=VDD}
-T {L=2.5u: gap of 2.4 ns at ff, -40 C} -40 450 0 0 0 0.2 0.2 {}
+T {L=3u: gap of 2.4 ns at ff, -40 C} -40 450 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 400 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 370 0 1 {name=l21 lab=ENABLE1}
 C {lab_pin.sym} 220 400 0 0 {name=l22 lab=CLKB}
@@ -66,28 +66,30 @@ C {lab_pin.sym} 460 400 0 0 {name=l26 lab=P2}
 C {lab_pin.sym} 500 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 500 400 0 1 {name=l28 lab=VSS}
 T {holds off in phase 2} 440 450 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M8 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M8 l=2.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 700 400 0 0 {name=l30 lab=ENABLE1}
 C {lab_pin.sym} 740 430 0 1 {name=l31 lab=DELAY1B}
 C {lab_pin.sym} 740 400 0 1 {name=l32 lab=VDD}
-T {L=1.6u: half the lead} 680 450 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M9 l=1.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=2.5u: slow rise} 680 450 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l33 lab=DELAY1B}
 C {lab_pin.sym} 940 400 0 0 {name=l34 lab=ENABLE1}
 C {lab_pin.sym} 980 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 980 400 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M10 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast fall} 920 450 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=DELAY1B}
 C {lab_pin.sym} 1220 430 0 1 {name=l39 lab=DELAY1}
 C {lab_pin.sym} 1220 400 0 1 {name=l40 lab=VDD}
-T {L=1.6u: half the lead} 1160 450 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M11 l=1.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast rise} 1160 450 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M11 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l41 lab=DELAY1}
 C {lab_pin.sym} 1420 400 0 0 {name=l42 lab=DELAY1B}
 C {lab_pin.sym} 1460 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1460 400 0 1 {name=l44 lab=VSS}
+T {L=2.5u: slow fall} 1400 450 0 0 0 0.2 0.2 {}
 T {PHASE 1 DRIVERS} -60 590 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l45 lab=VDD}
@@ -132,12 +134,12 @@ C {lab_pin.sym} 1660 700 0 0 {name=l74 lab=P1B}
 C {lab_pin.sym} 1700 730 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1700 700 0 1 {name=l76 lab=VSS}
 T {PHASE 2 ENABLE AND DELAY} -60 890 0 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M20 l=2.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M20 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l77 lab=CLKB}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=P1}
 C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=ENABLE2}
 C {lab_pin.sym} 20 1000 0 1 {name=l80 lab=VDD}
-T {L=2.5u: gap of 2.4 ns at ff, -40 C} -40 1050 0 0 0 0.2 0.2 {}
+T {L=3u: gap of 2.4 ns at ff, -40 C} -40 1050 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1000 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 970 0 1 {name=l81 lab=ENABLE2}
 C {lab_pin.sym} 220 1000 0 0 {name=l82 lab=CLK}
@@ -150,29 +152,30 @@ C {lab_pin.sym} 460 1000 0 0 {name=l86 lab=P1}
 C {lab_pin.sym} 500 1030 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 500 1000 0 1 {name=l88 lab=VSS}
 T {holds off in phase 1} 440 1050 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=M23 l=1.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=M23 l=2.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 970 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 700 1000 0 0 {name=l90 lab=ENABLE2}
 C {lab_pin.sym} 740 1030 0 1 {name=l91 lab=DELAY2B}
 C {lab_pin.sym} 740 1000 0 1 {name=l92 lab=VDD}
-T {L=1.6u: half the lead} 680 1050 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=M24 l=1.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=2.5u: slow rise} 680 1050 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 970 0 1 {name=l93 lab=DELAY2B}
 C {lab_pin.sym} 940 1000 0 0 {name=l94 lab=ENABLE2}
 C {lab_pin.sym} 980 1030 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 980 1000 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M25 l=1.25u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast fall} 920 1050 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=l98 lab=DELAY2B}
 C {lab_pin.sym} 1220 1030 0 1 {name=l99 lab=DELAY2}
 C {lab_pin.sym} 1220 1000 0 1 {name=l100 lab=VDD}
-T {three gates: shorter L} 1160 1050 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=M26 l=1.25u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast rise} 1160 1050 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=M26 l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 1 {name=l101 lab=DELAY2}
 C {lab_pin.sym} 1420 1000 0 0 {name=l102 lab=DELAY2B}
 C {lab_pin.sym} 1460 1030 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1460 1000 0 1 {name=l104 lab=VSS}
-T {for the same lead} 1400 1050 0 0 0 0.2 0.2 {}
+T {L=2u: three gates, same lead} 1400 1050 0 0 0 0.2 0.2 {}
 T {PHASE 2 EARLY DRIVERS} -60 1190 0 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M27 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l105 lab=VDD}

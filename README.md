@@ -36,7 +36,7 @@ Every figure below is from transistor-level schematics with estimated wire loads
 nothing is drawn or extracted yet, and the real-number model is not built. The run
 that made each figure is named beside it.
 
-The table is `spec/table.md` of the CI signoff run of this tree (`signoff run signoff/emmsd.toml`, schematic, mismatch where a row has samples). "not measured" means that ngspice stopped with a too small time step in some runs of the row; see the design notes.
+The table is `spec/table.md` of the CI signoff run of the first circuit (`signoff run signoff/emmsd.toml`, schematic, mismatch where a row has samples). "not measured" means that ngspice stopped with a too small time step in some runs of the row; see the design notes. That run used the earlier clock generator of 86 transistors, which the design notes describe.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,9 +65,10 @@ Other figures, each from the run named:
 |---|---|---|
 | OTA gain at ±0.343 V a side | 56.7 dB at tt, 27 C; 36.4 dB at ss, 1.14 V, 125 C | schematic, `signoff sim ... ota1_dc` at each corner |
 | OTA supply current | 8.3 µA at tt, 27 C | schematic, `signoff sim ... ota1_dc --corner tt --at temp=27` |
-| Non-overlap, least at ff, 1.32 V, -40 C | 3.04 ns (at least 2) | schematic, `make overlap`, doc/results/overlap.txt |
-| Non-overlap, most at ss, 1.14 V, 125 C | 8.22 ns (at most 15) | schematic, `make overlap` |
-| Early lead | 1.35 to 2.50 ns | schematic, `make overlap` |
+| Non-overlap, least at ff, 1.32 V, -40 C | 2.43 ns (at least 2) | schematic, `make overlap`, doc/results/overlap.txt |
+| Non-overlap, most at ss, 1.14 V, 125 C | 12.39 ns (at most 15) | schematic, `make overlap` |
+| Early lead | 1.10 to 2.69 ns | schematic, `make overlap` |
+| Clock generator | 46 transistors, no resistor or capacitor; 1.15 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
 | Charge-transfer gain, pole, Cp/Cs at tt, 27 C | 0.4988, 0.99957, 0.0179 | schematic, `signoff sim ... int1_gain --corner tt --at temp=27 --samples 0`, doc/leaky_integrator.rst |
 | Ones density, use case 1, tt | 0.6016 (154 of 256) | schematic, CI signoff run, uc1 tt sample 1; the other five uc1 runs stopped in ngspice |
 | Analog supply current, tt, 1.2 V, 27 C | 18.5 µA (at most 30) | schematic, CI signoff run, uc1 tt sample 1 |
@@ -91,9 +92,9 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
 Note that `make uc1` does not complete today: the nominal run at tt stops in
-ngspice with a too small time step at 147 µs (one thread, 8.4 minutes, KLU
-solver), the open problem in the design notes. Mismatch sample 1 of the same
-bench completes in the CI signoff run.
+ngspice with a too small time step at 201 µs (one thread, 4.7 minutes on a
+shared machine, KLU solver), the open problem in the design notes. Mismatch
+sample 1 of the same bench completes in the CI signoff run.
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
@@ -137,12 +138,16 @@ The plan allows 8 minutes of one thread for a 300-cycle transistor record, and
 |---|---|---|---|
 | uc1 at tt, mismatch sample 1, 292 cycles, one ngspice thread | 17.7 min | 3.6 s | CI signoff run of this tree, KLU solver, seven other runs sharing the 8 cores |
 | uc1 at tt, no mismatch, 292 cycles, one ngspice thread | 14.0 min | 2.9 s | `signoff sim ... uc1 --corner tt --samples 0` with the sparse solver, four other simulations running |
+| uc1 at tt, no mismatch, stopped after 206 cycles, one ngspice thread | 4.7 min | 1.3 s | `signoff sim ... uc1 --corner tt --samples 0` with the present clock generator, KLU solver, other simulations running |
 | whole `.ci/run` on a clean clone | 38.5 min (2309 s) | | 8 cores |
 
 Most of each cycle's time goes to the few nanoseconds around the two clock
-edges, where the clock generator's delay chains and the comparator switch (about
-320 of 390 time points a cycle). The 86 transistors of the clock generator are a
-third of the modulator's devices.
+edges, where the clock generator and the comparator switch. The clock generator
+had 86 transistors and four RC delay lines, a third of the modulator's devices,
+and now has 46 transistors and no passives. The first 35 µs of the uc1 deck at tt
+then take 50 s of CPU instead of 71 to 73 s, at about 165 time points a cycle
+(uc1 deck of `signoff sim ... uc1 --corner tt`, cut to 35 µs, both cells run in
+turn). Only the third row of the table uses the present clock generator.
 
 ## Layout of the tree
 

@@ -179,8 +179,13 @@ Clock generator cost a third of the modulator's CPU
    and NAND stacks failed with NaN on every node. The selected gated complement
    line is pulled low through P2B, and the other one is held high. The
    ``.nodeset`` and the late NAND of the two entries above went with the old
-   cell. The clockgen bench at tt takes 14 to 19 s against 33 to 37 s for the
-   old cell, both on a loaded machine.
+   cell.
+   *Result*: the clockgen bench at tt takes 14 to 18 s against 30 to 37 s. The
+   first 35 µs of the uc1 deck at tt take 50 s of CPU against 71 to 73 s for the
+   old cell, at 165 and 160 time points a cycle. A whole uc1 run at tt
+   (``make uc1``, on a shared machine) still stops with a too small time step,
+   now at 201 µs after 4.7 minutes, so a 300-cycle record would take about
+   6.7 minutes.
 
 Early lead from the line drivers spread 2.8 times
    *Symptom*: with the late lines chained from the early ones, the lead ran from
@@ -188,6 +193,7 @@ Early lead from the line drivers spread 2.8 times
    1 to 3 ns window.
    *Cause*: every stage of that chain drives a 100 fF line, whose estimate moves by
    ±10 % with the capacitor corner on top of the 2.3 times spread of the devices.
-   *Fix*: two long-channel inverters per phase, loaded by gates only, set the
-   lead, and the early and late drivers are equal. ``make overlap`` gives
-   1.14 to 2.73 ns.
+   *Fix*: two skewed inverters per phase, loaded by gates only, set the lead, and
+   the early and late drivers are equal. Only their turn-off edges are slow, so
+   the late lines turn on with the early ones. ``make overlap`` gives a lead of
+   1.10 to 2.69 ns and a gap of 2.43 to 12.39 ns.

@@ -58,6 +58,6 @@ overlap: setup netlists
 # Eight seeded records of 64 cycles at each corner; every one must run through.
 robust: setup netlists
 	@mkdir -p doc/results
-	{ echo "# make robust: short uc1 records, schematic, tree $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; \
+	{ echo "# make robust: short uc1 records, schematic, tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
 	  tclsh scripts/robust.tcl; \
 	} 2>&1 | tee doc/results/robust.txt

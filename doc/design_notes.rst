@@ -43,39 +43,41 @@ Timestep too small on the reference pins
    *Fix*: the benches model each driven pin with 1 pF of pad and ESD capacitance,
    and every bench stays on gear integration.
 
-Records end in NaN as phase 1 starts (open)
-   *Symptom*: uc1, uc2 and offset records stop with "timestep too small", 6 to 9 ns
-   after a rising CLK edge, as P1 rises and the comparator fires. With
-   ``set ngdebug`` every node is NaN at every step size down to 2.5e-20 s.
+Records ended in NaN as phase 1 started
+   *Symptom*: uc1, uc2 and offset records stopped with "timestep too small", 6 to 9 ns
+   after a rising CLK edge, as P1 rose and the comparator fired. With
+   ``set ngdebug`` every node was NaN at every step size down to 2.5e-20 s.
    ``make robust`` (eight seeded 64-cycle uc1 records at each corner) completed
    9 of 24 records on the first circuit.
-   *Cause*: found in part. The step accepted before a stop is 0.5 to 1.4 ns long,
-   grown over the slow delay ramps of the clock generator, and the next one is
-   rejected and retried over a thousand times at shorter steps. The retries do not
-   start from the last accepted point: ngspice hands the kit's OSDI devices the
-   solver's last iterate, and a rejected step leaves the failed iterate there. A
-   PSP device with its gate current on gives NaN at such iterates (one NMOS at
-   1 MV on the gate and 100 kV on the drain gives NaN, and a finite current with
-   the gate current off), and from then on every retry starts from NaN. The last
-   accepted point itself is clean: every MOS biased alone at its terminal voltages
-   there, and driven alone along its recorded waveforms, gives finite currents.
-   Which gate currents take part changes with every setting, as any change moves
-   the step sequence. With the gate current off in the comparator's 25 devices a
-   150 µs record at ss_cold ran through, and with it on in any one of several
-   small groups of those devices (the tail and input pair, the StrongARM's PMOS
-   pair, the latch's input inverters) it stopped again.
-   *Tried*: three changes to the comparator, run in copies of the decks and not
-   kept. A latch of weak cross-coupled inverters with NMOS set and reset in place
-   of the NOR latch, which removed the state flip seen in the last accepted step of
-   some stops, still stopped in 150 µs records at tt (92.8 µs) and ss_cold
-   (27.4 µs). The same latch with the StrongARM tail precharged high stopped at
-   2.0 µs (tt) and 14.7 µs (ss_cold). 24 fF of cap_cmim on the StrongARM outputs,
-   which slows the regeneration to about a nanosecond, gave 19 of 24 in
-   ``make robust`` against 22 of 24 without it.
-   *Fix so far*: the clock generator without RC delay lines raised ``make robust``
-   to 22 of 24 (doc/results). The rows whose runs still stop stand in
-   signoff/pending with a reason that starts with 'tool:', and ``make robust``
-   stands in for them.
+   *Cause*: the step accepted before a stop was 0.5 to 1.4 ns long, and the next one
+   was rejected and retried over a thousand times. The retries do not start from the
+   last accepted point: ngspice's OSDI load hands the kit's MOS models the solver's
+   last iterate, and a rejected step leaves the failed iterate there. The PSP model
+   has no voltage limiting, and with its gate current on it returns NaN far outside
+   the rails (one NMOS with 1 kV on the drain and -1 kV on the bulk gives NaN, and a
+   finite current with the gate current off). From then on every retry starts from
+   NaN. The last accepted point itself is clean: every MOS biased alone at its
+   terminal voltages there, and driven alone along its recorded waveforms, gives
+   finite currents. The NaN came from the comparator. With the gate current off in
+   its devices alone (a diagnostic copy of the kit) ``make robust`` completed 24 of
+   24, and in the comparator bench a stop went away when it was off in the tail
+   device alone. We read it as follows. The StrongARM's tail, drain and output nodes
+   held only a few fF of junction capacitance, and the tail device switched tens of
+   µA into them as P1 rose, so a Newton iterate over a nanosecond step threw them
+   far outside the rails. The tail node also floats through the reset phase.
+   *Tried*: three changes that were not kept. A latch of weak cross-coupled inverters
+   with NMOS set and reset in place of the NOR latch removed the state flip seen in
+   the last accepted step of some stops, but 150 µs records still stopped at tt
+   (92.8 µs) and ss_cold (27.4 µs). The same latch with the tail precharged high
+   stopped at 2.0 µs (tt) and 14.7 µs (ss_cold), and on the new clock generator it
+   stopped in one of eight tt records. 24 fF on the StrongARM outputs alone gave 19
+   of 24 in ``make robust``.
+   *Fix*: every StrongARM node carries tens of fF of cap_cmim (54 fF on the tail,
+   24 fF on each drain and output), the tail device is 0.5/1 µm so that it passes a
+   few µA, the cross-coupled pairs are 0.5 µm long, and the set-reset latch is the
+   weak-keeper latch above. The decision at 0.25 mV takes 9 to 12 ns (comparator
+   bench), far inside the 470 ns before P2P and P2N need it, and ``make robust``
+   completes 24 of 24 together with the new clock generator (doc/results).
 
 Comparisons in ngspice control blocks
    *Symptom*: uc2 printed a count of 0 and left files named ``half`` behind.
@@ -154,7 +156,7 @@ Comparator and clock generator
 Comparator hysteresis of 7 mV
    *Symptom*: with no mismatch the threshold moved with the stored bit.
    *Cause*: a NAND latch straight on the StrongARM outputs loads them unequally.
-   *Fix*: inverters between the StrongARM and a NOR latch; ±0.5 mV remains.
+   *Fix*: inverters between the StrongARM and the set-reset latch; ±0.5 mV remains.
 
 Clock generator operating point at ss, -40 C
    *Symptom*: gmin and source stepping failed.

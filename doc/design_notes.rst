@@ -28,15 +28,15 @@ Transient ran at 7 s per simulated microsecond
    block benches (reltol 1e-4) doubled the points at every clock edge.
    *Fix*: a 20 ns print step and, for the modulator records, reltol 1e-3.
 
-Print step held the time step in quiet phases
-   *Symptom*: with the new clock generator and comparator a 292-cycle uc1 record
-   at tt still took 6.3 minutes of one thread.
-   *Cause*: the 20 ns print step also capped the time step in the quiet halves of
-   each phase, where nothing needs it.
-   *Fix*: a 100 ns print step in uc1, uc2, offset and robust. The uc1 record at tt
-   (no mismatch) reads the same 154 ones of 256 and 19.063 µA with both steps,
-   summing-node common modes within 0.2 mV, and runs in 342 s against 376 s (one
-   thread, a second simulation sharing the machine).
+A longer print step broke the power-up
+   *Symptom*: with a 100 ns print step in place of 20 ns, both uc1 records at
+   ss_cold stopped with NaN at 0.77 and 0.79 µs, while the supply still ramped.
+   *Cause*: the print step also caps the time step. At 100 ns the solver crossed
+   the ramp in steps of up to 100 ns, over which the first gates snap to the rising
+   supply, and Newton failed there as it did at P1 before. The same tt record
+   read 154 ones and 19.063 µA with both steps, in 342 s against 376 s.
+   *Fix*: the modulator benches keep the 20 ns print step. The 9 % saved is not
+   worth a record that may stop.
 
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock

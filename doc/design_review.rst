@@ -114,3 +114,41 @@ needs is not built yet (it then stands in ``signoff/pending``).
        netlist replaces integrator 1 in those benches.
      - Drawn core and its analog configuration
      - pending (drawn core)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed in the same way, with runs of copies of its decks.
+These rows are the findings that this tree acts on so far; the others (gain at
+swing, charge injection of the reference gates, the faults of the next work) stand
+with the corners and the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - The modulator's transient ends in NaN a few nanoseconds after a rising CLK
+       edge, at every corner, in most 300-cycle records. Solver settings only move
+       the stop.
+     - blocking
+     - The StrongARM's nodes carry tens of fF and its tail passes a few µA, the
+       NOR latch gives way to a keeper latch, and the clock generator has no RC
+       delay lines (design notes, "Records ended in NaN as phase 1 started").
+     - ``make robust``, eight seeded 64-cycle records at each corner
+       (doc/results/robust.txt); every uc1, uc2 and offset run of the CI signoff run
+     - run
+   * - 13
+     - One 300-cycle record took about 17 minutes of one thread at tt against a
+       budget of 5, so the locked rows cannot fit CI on 8 cores, nor on 2.
+     - major
+     - The clock generator cut from 86 transistors and four RC lines to 46
+       transistors, and a 100 ns print step in the modulator benches.
+     - Wall time of ``make uc1`` and of the CI run in the README
+     - run (budget missed)

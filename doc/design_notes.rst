@@ -194,10 +194,9 @@ Clock generator cost a third of the modulator's CPU
    cell.
    *Result*: the clockgen bench at tt takes 14 to 18 s against 30 to 37 s. The
    first 35 µs of the uc1 deck at tt take 50 s of CPU against 71 to 73 s for the
-   old cell, at 165 and 160 time points a cycle. A whole uc1 run at tt
-   (``make uc1``, on a shared machine) still stops with a too small time step,
-   now at 201 µs after 4.7 minutes, so a 300-cycle record would take about
-   6.7 minutes.
+   old cell, at 165 and 160 time points a cycle. With the comparator of the
+   entry on NaN stops, ``make uc1`` runs its 299 cycles in 6.3 minutes, still
+   above the 5-minute budget.
 
 Early lead from the line drivers spread 2.8 times
    *Symptom*: with the late lines chained from the early ones, the lead ran from

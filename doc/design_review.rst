@@ -35,9 +35,10 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - The offset bench uses 56 cycles corrected by integrator 1's state change.
        Planted faults aim at block rows. One 300-cycle run is timed.
      - Wall times in the README (one ``uc1`` run at tt on one thread, seconds per
-       cycle, the whole CI run). One run takes 17.7 minutes, over the 8-minute
-       budget.
-     - run (budget missed)
+       cycle, the whole CI run). One run takes 6.3 minutes, over the 5-minute
+       budget (17.7 minutes on the first circuit); the whole CI run takes 25.3
+       minutes on 8 cores.
+     - run (record budget missed)
    * - 3
      - Each side of a folded cascode slews at Itail/(2 CL), half the first estimate,
        and the charge that integrator 2's Cs draws from integrator 1 in phase 1
@@ -95,14 +96,14 @@ needs is not built yet (it then stands in ``signoff/pending``).
        mode.
      - ``uc1`` and ``uc2`` print ``vsum1_cm`` and ``vsum2_cm``; ``test_count`` at
        ss_cold
-     - run (some runs stop in ngspice)
+     - run
    * - 10
      - DCLK's edge was not named although the controller samples DOUT on it.
      - minor
      - DCLK rises with P2, giving DOUT about 400 ns of setup and 490 ns of hold.
      - ``uc2`` prints the controller's ``count`` beside the bench's own
        ``bench_ones`` over the same cycles, at every corner
-     - run (equal in the three runs that completed)
+     - run (equal in all six runs)
    * - 11
      - Once integrator 1 is drawn, its two leaf cells would be extracted apart and
        joined by SPICE, so the wiring between the OTA and the capacitor array
@@ -150,5 +151,6 @@ with the corners and the drawn core.
      - major
      - The clock generator cut from 86 transistors and four RC lines to 46
        transistors, and a 100 ns print step in the modulator benches.
-     - Wall time of ``make uc1`` and of the CI run in the README
-     - run (budget missed)
+     - Wall time of ``make uc1`` (6.3 minutes) and of the CI run (25.3 minutes,
+       184.5 core-minutes) in the README
+     - run (record budget missed)

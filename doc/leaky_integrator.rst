@@ -45,7 +45,8 @@ Side by side at typical
 
 Both columns are for integrator 1 at tt, 1.2 V, 27 C, on the schematic with
 estimated wire loads and without mismatch. The simulated column comes from
-``signoff sim signoff/emmsd.toml int1_gain --corner tt --at temp=27 --samples 0``.
+``signoff sim signoff/emmsd.toml int1_gain --corner tt --at temp=27 --samples 0``,
+run with the 46-transistor clock generator (0.49875, 0.99968, 0.017936).
 The equation column takes A = 60.9 dB (1111) from
 ``signoff sim signoff/emmsd.toml ota1_dc --corner tt --at temp=27 --samples 0``,
 Cs = 750.0 fF and Cp = 13.5 fF from the capacitance probes of the same
@@ -71,13 +72,13 @@ gamma by less than 0.0001, so the table gives the range.
      - 0.4988
    * - pole, gamma eta
      - 0.99954 (leak 457 ppm)
-     - 0.99957 (leak 433 ppm)
+     - 0.99968 (leak 318 ppm)
    * - Cp/Cs
      - 0.0179 (from the probes)
      - 0.0179
    * - rho, alpha (1 + Cp/Cs)
      - 0.5085
-     - 0.5078, from the fitted gain
+     - 0.5077, from the fitted gain
 
 The fitted gain is 0.1 % below the equations. The equations take the OTA gain at
 rest, while in this bench integrator 1 swings up to 0.2 V a side, where the gain

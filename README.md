@@ -36,18 +36,20 @@ Every figure below is from transistor-level schematics with estimated wire loads
 nothing is drawn or extracted yet, and the real-number model is not built. The run
 that made each figure is named beside it.
 
-The table is `spec/table.md` of the CI signoff run of the first circuit (`signoff run signoff/emmsd.toml`, schematic, mismatch where a row has samples). "not measured" means that ngspice stopped with a too small time step in some runs of the row; see the design notes. That run used the earlier clock generator of 86 transistors, which the design notes describe.
+The table is `spec/table.md` of a whole `.ci/run` on a clean clone of this tree
+(`signoff run signoff/emmsd.toml`, schematic, mismatch where a row has samples).
+Every uc1, uc2 and offset record of that run completed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 |  | dB |  |  |  | not measured |
 | integrator-1 OTA DC gain (extracted) | at least 50 | 56.919 | dB | ss_cold temp=125 | 56.919 | 64.604 | met on the schematic |
-| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.012589 | % | tt temp=-40 | 0.00088241 | 0.012589 | met on the schematic |
-| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49786 |  | ss_cold temp=125 sample 3 | 0.49786 | 0.49917 | met on the schematic |
-| ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 |  |  |  |  |  | not measured |
-| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 |  |  |  |  |  | not measured |
-| analog supply current, bench clock and reference excluded (transistors) | at most 30 |  | uA |  |  |  | not measured |
-| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 |  |  |  |  |  | not measured |
+| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.01446 | % | tt temp=-40 | 0.00088242 | 0.01446 | met on the schematic |
+| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49803 |  | ss_cold temp=125 sample 1 | 0.49803 | 0.49937 | met on the schematic |
+| ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
+| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 129 |  | tt sample 2 | 128 | 129 | met on the schematic |
+| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 19.504 | uA | tt sample 2 | 18.265 | 19.504 | met on the schematic |
+| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
 | OTA differential loop phase margin in its integrator's feedback network, worst of both integrators | at least 60 | 67.745 | deg | ff_hot temp=125 | 67.745 | 73.503 | met on the schematic |
 | OTA common-mode feedback loop phase margin, worst of both integrators | at least 45 | 63.627 | deg | ff_hot temp=-40 | 63.627 | 82.362 | met on the schematic |
 | bias current 20 us after a 10 us supply ramp from 0 V, over its value when started by force | at least 0.95, at most 1.05 | 1 |  | ff_hot temp=125 | 1 | 1 | met on the schematic |
@@ -57,7 +59,7 @@ The table is `spec/table.md` of the CI signoff run of the first circuit (`signof
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the controller in the kit's stock flow | at most 0 |  |  |  |  |  | not measured |
 | SNDR at -6 dBFS, 1 kHz (model) | at least 76 |  | dB |  |  |  | not measured (stretch) |
-| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 |  | mV |  |  |  | not measured (stretch) |
+| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.95667 | mV | tt, sigma of 20 samples | 0.95667 | 0.95667 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
@@ -69,16 +71,19 @@ Other figures, each from the run named:
 | Non-overlap, most at ss, 1.14 V, 125 C | 12.39 ns (at most 15) | schematic, `make overlap` |
 | Early lead | 1.10 to 2.69 ns | schematic, `make overlap` |
 | Clock generator | 46 transistors, no resistor or capacitor; 1.15 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
-| Charge-transfer gain, pole, Cp/Cs at tt, 27 C | 0.4988, 0.99957, 0.0179 | schematic, `signoff sim ... int1_gain --corner tt --at temp=27 --samples 0`, doc/leaky_integrator.rst |
-| Ones density, use case 1, tt | 0.6016 (154 of 256) | schematic, CI signoff run, uc1 tt sample 1; the other five uc1 runs stopped in ngspice |
-| Analog supply current, tt, 1.2 V, 27 C | 18.5 µA (at most 30) | schematic, CI signoff run, uc1 tt sample 1 |
-| Summing-node common modes, use case 1, tt | 0.299 V (int1), 0.279 V (int2) | schematic, CI signoff run, uc1 tt sample 1 |
-| Test count, use case 2 | 128 at tt, 128 at ss_cold, 127 at ff_hot, pass high, equal to the bench's own count of DOUT | schematic, CI signoff run, uc2 tt sample 1, ss_cold sample 2, ff_hot sample 2; the other three runs stopped |
-| Input-referred offset | -1.97 to +1.86 mV over the 6 of 20 samples that completed | schematic, CI signoff run, offset at tt |
+| Comparator decision at 0.25 mV overdrive | 9.3 ns at tt, 12.0 ns at ss_cold, 8.6 ns at ff_hot | schematic, `signoff sim ... comparator --corner C --samples 0` |
+| Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
+| Charge-transfer gain, pole, Cp/Cs at tt, 27 C | 0.4988, 0.99968, 0.0179 | schematic, `signoff sim ... int1_gain --corner tt --at temp=27 --samples 0`, doc/leaky_integrator.rst |
+| Ones density, use case 1 | 153 or 154 of 256 in all six runs (0.5977 to 0.6016) | schematic, CI signoff run, uc1 at tt, ss_cold and ff_hot, samples 1 and 2 |
+| Ones density, use case 1, tt, no mismatch | 154 of 256 (0.6016), 19.06 µA | schematic, `make uc1` |
+| Analog supply current | 18.3 and 19.5 µA at tt (at most 30); 11.6 to 12.7 µA at ss_cold; 31.6 to 32.9 µA at ff_hot | schematic, CI signoff run, uc1 |
+| Summing-node common modes, use case 1 | 0.298 V (int1) and 0.269 to 0.280 V (int2) at tt; 0.284 and 0.293 to 0.301 V at ss_cold; 0.330 and 0.224 to 0.240 V at ff_hot | schematic, CI signoff run, uc1 |
+| Test count, use case 2 | 128 in five runs and 129 at tt sample 2, pass and done high, equal to the bench's own count of DOUT in every run | schematic, CI signoff run, uc2 at every corner |
+| Input-referred offset | -1.95 to +1.95 mV over 20 samples, sigma 0.96 mV | schematic, CI signoff run, offset at tt |
+| Short records that run through | 24 of 24 (9 of 24 on the first circuit) | schematic, `make robust`, doc/results/robust.txt |
 | SNDR at -6 dBFS | not built: the real-number model comes later | |
 
-
-Only `SIGNOFF PASS` from `signoff run` is signed off. This first circuit closes with
+Only `SIGNOFF PASS` from `signoff run` is signed off. This tree closes with
 `SIGNOFF OPEN`: every item that is not met or not built stands in
 [signoff/pending](signoff/pending), which CI prints.
 
@@ -91,10 +96,8 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Main job: the telemetry conversion (use case 1) at typical, printing the ones density and the supply current | `make uc1` |
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
-Note that `make uc1` does not complete today: the nominal run at tt stops in
-ngspice with a too small time step at 201 µs (one thread, 4.7 minutes on a
-shared machine, KLU solver), the open problem in the design notes. Mismatch
-sample 1 of the same bench completes in the CI signoff run.
+`make uc1` runs the nominal record at tt on one ngspice thread. It reads 154 ones
+of 256 (0.6016) at 19.06 µA and takes 6.3 minutes.
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
@@ -131,23 +134,37 @@ win_lo <= count <= win_hi. Lowering tm returns it to idle at any time.
 
 ## Simulation time
 
-The plan allows 8 minutes of one thread for a 300-cycle transistor record, and
-30 minutes for the whole CI run on 8 cores. Both are missed today.
+The budget is 5 minutes of one thread for a 300-cycle transistor record and 30
+minutes for the whole CI run on 8 cores. The CI run is inside its budget. A uc1
+record is 26 % over it, and a uc2 record, whose controller runs in d_cosim, takes
+twice as long as uc1.
 
 | Record | Wall time | Per simulated cycle | Run and conditions |
 |---|---|---|---|
-| uc1 at tt, mismatch sample 1, 292 cycles, one ngspice thread | 17.7 min | 3.6 s | CI signoff run of this tree, KLU solver, seven other runs sharing the 8 cores |
-| uc1 at tt, no mismatch, 292 cycles, one ngspice thread | 14.0 min | 2.9 s | `signoff sim ... uc1 --corner tt --samples 0` with the sparse solver, four other simulations running |
-| uc1 at tt, no mismatch, stopped after 206 cycles, one ngspice thread | 4.7 min | 1.3 s | `signoff sim ... uc1 --corner tt --samples 0` with the present clock generator, KLU solver, other simulations running |
-| whole `.ci/run` on a clean clone | 38.5 min (2309 s) | | 8 cores |
+| uc1 at tt, no mismatch, 292 µs (299 cycles), one ngspice thread | 6.3 min | 1.26 s | `make uc1`, one other simulation sharing the machine |
+| uc1, 292 µs, one thread each | 6.6 to 7.3 min | 1.32 to 1.46 s | CI signoff run, samples 1 and 2 at tt, ss_cold and ff_hot, eight runs sharing the 8 cores |
+| uc2, 300 µs (307 cycles), one thread each | 12.8 to 15.1 min | 2.50 to 2.94 s | the same CI signoff run |
+| first circuit: uc1 at tt, 292 µs | 14.0 to 17.7 min | 2.9 to 3.6 s | earlier runs, clock generator of 86 transistors |
 
-Most of each cycle's time goes to the few nanoseconds around the two clock
-edges, where the clock generator and the comparator switch. The clock generator
-had 86 transistors and four RC delay lines, a third of the modulator's devices,
-and now has 46 transistors and no passives. The first 35 µs of the uc1 deck at tt
-then take 50 s of CPU instead of 71 to 73 s, at about 165 time points a cycle
-(uc1 deck of `signoff sim ... uc1 --corner tt`, cut to 35 µs, both cells run in
-turn). Only the third row of the table uses the present clock generator.
+The whole `.ci/run` on a clean clone took 25.3 minutes on 8 cores and 184.5
+core-minutes (`/usr/bin/time` around it; the first circuit took 38.5 minutes). Its
+signoff run spent them as follows, each figure summed over the bench's runs from
+their start and end times:
+
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+| uc2 | 6 | 83.4 | 15.1 min |
+| uc1 | 6 | 41.3 | 7.3 min |
+| offset | 20 | 31.5 | 1.7 min |
+| int1_gain | 60 | 24.5 | 0.5 min |
+| int1_step | 6 | 2.0 | 0.4 min |
+| ota1_dc, ota_loop, bias_start | 18 | 1.1 | 0.1 min |
+
+Most of each cycle's time goes to the 20 ns after each clock edge, where the
+clock generator, the switches and the comparator move: 122 of 149 time points a
+cycle in the uc1 deck at tt, cut to 40 µs and run with a 100 ns print step. The clock generator had 86 transistors and four RC delay
+lines, a third of the modulator's devices, and now has 46 transistors and no
+passives.
 
 ## Layout of the tree
 

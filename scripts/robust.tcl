@@ -56,7 +56,7 @@ proc main {argv} {
     set total_done 0
     foreach corner $corners {
         if {$run} {
-            set status [catch {exec signoff sim $config $bench --corner $corner --samples $samples 2>@1} output]
+            catch {exec signoff sim $config $bench --corner $corner --samples $samples 2>@1} output
             puts $output
         }
         lassign [count_corner $folder $corner $samples $length] done stopped

@@ -36,8 +36,8 @@ needs is not built yet (it then stands in ``signoff/pending``).
        Planted faults aim at block rows. One 300-cycle run is timed.
      - Wall times in the README (one ``uc1`` run at tt on one thread, seconds per
        cycle, the whole CI run). One run takes 6.3 minutes, over the 5-minute
-       budget (17.7 minutes on the first circuit); the whole CI run takes 25.3
-       minutes on 8 cores.
+       budget (17.7 minutes on the first circuit); the whole CI run takes 25 to
+       30 minutes on 8 cores.
      - run (record budget missed)
    * - 3
      - Each side of a folded cascode slews at Itail/(2 CL), half the first estimate,
@@ -151,6 +151,6 @@ with the corners and the drawn core.
      - major
      - The clock generator cut from 86 transistors and four RC lines to 46
        transistors, and a 100 ns print step in the modulator benches.
-     - Wall time of ``make uc1`` (6.3 minutes) and of the CI run (25.3 minutes,
-       184.5 core-minutes) in the README
+     - Wall time of ``make uc1`` (6.3 minutes) and of two CI runs (25.3 and 29.6
+       minutes, 184.5 and 217.6 core-minutes) in the README
      - run (record budget missed)

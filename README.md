@@ -38,7 +38,8 @@ that made each figure is named beside it.
 
 The table is `spec/table.md` of a whole `.ci/run` on a clean clone of this tree
 (`signoff run signoff/emmsd.toml`, schematic, mismatch where a row has samples).
-Every uc1, uc2 and offset record of that run completed.
+Every uc1, uc2 and offset record of that run completed, and a second whole run
+gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -136,35 +137,37 @@ win_lo <= count <= win_hi. Lowering tm returns it to idle at any time.
 
 The budget is 5 minutes of one thread for a 300-cycle transistor record and 30
 minutes for the whole CI run on 8 cores. The CI run is inside its budget. A uc1
-record is 26 % over it, and a uc2 record, whose controller runs in d_cosim, takes
-twice as long as uc1.
+record is 26 % over it in `make uc1`, and a uc2 record, whose controller runs in
+d_cosim, takes twice as long as uc1.
 
 | Record | Wall time | Per simulated cycle | Run and conditions |
 |---|---|---|---|
 | uc1 at tt, no mismatch, 292 µs (299 cycles), one ngspice thread | 6.3 min | 1.26 s | `make uc1`, one other simulation sharing the machine |
-| uc1, 292 µs, one thread each | 6.6 to 7.3 min | 1.32 to 1.46 s | CI signoff run, samples 1 and 2 at tt, ss_cold and ff_hot, eight runs sharing the 8 cores |
-| uc2, 300 µs (307 cycles), one thread each | 12.8 to 15.1 min | 2.50 to 2.94 s | the same CI signoff run |
+| uc1, 292 µs, one thread each | 6.6 to 9.3 min | 1.32 to 1.86 s | two CI signoff runs, samples 1 and 2 at tt, ss_cold and ff_hot, eight runs sharing the 8 cores |
+| uc2, 300 µs (307 cycles), one thread each | 12.8 to 16.8 min | 2.50 to 3.28 s | the same two CI signoff runs |
 | first circuit: uc1 at tt, 292 µs | 14.0 to 17.7 min | 2.9 to 3.6 s | earlier runs, clock generator of 86 transistors |
 
-The whole `.ci/run` on a clean clone took 25.3 minutes on 8 cores and 184.5
-core-minutes (`/usr/bin/time` around it; the first circuit took 38.5 minutes). Its
-signoff run spent them as follows, each figure summed over the bench's runs from
-their start and end times:
+Two whole runs of `.ci/run` on clean clones of this tree (the second on its last
+code commit) took 25.3 and 29.6 minutes on 8 cores, 184.5 and 217.6 core-minutes
+(`/usr/bin/time` around each), and gave the same figures; the first circuit took
+38.5 minutes. On a 2-core machine the second would come close to CI's 120-minute
+limit. The signoff part of the second run spent its time as follows, each figure
+summed over the bench's runs from their start and end times:
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| uc2 | 6 | 83.4 | 15.1 min |
-| uc1 | 6 | 41.3 | 7.3 min |
-| offset | 20 | 31.5 | 1.7 min |
-| int1_gain | 60 | 24.5 | 0.5 min |
-| int1_step | 6 | 2.0 | 0.4 min |
-| ota1_dc, ota_loop, bias_start | 18 | 1.1 | 0.1 min |
+| uc2 | 6 | 97.7 | 16.8 min |
+| uc1 | 6 | 54.3 | 9.3 min |
+| offset | 20 | 35.3 | 2.0 min |
+| int1_gain | 60 | 26.8 | 0.5 min |
+| int1_step | 6 | 2.1 | 0.4 min |
+| ota1_dc, ota_loop, bias_start | 18 | 1.0 | 0.1 min |
 
 Most of each cycle's time goes to the 20 ns after each clock edge, where the
 clock generator, the switches and the comparator move: 122 of 149 time points a
-cycle in the uc1 deck at tt, cut to 40 µs and run with a 100 ns print step. The clock generator had 86 transistors and four RC delay
-lines, a third of the modulator's devices, and now has 46 transistors and no
-passives.
+cycle in the uc1 deck at tt, cut to 40 µs and run with a 100 ns print step. The
+clock generator had 86 transistors and four RC delay lines, a third of the
+modulator's devices, and now has 46 transistors and no passives.
 
 ## Layout of the tree
 

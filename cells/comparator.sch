@@ -133,7 +133,7 @@ C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=CRB model=cap_cmim w=4u l=4u m=1 s
 C {lab_pin.sym} 2400 270 0 1 {name=l208 lab=RESETB}
 C {lab_pin.sym} 2400 330 0 1 {name=l209 lab=VSS}
 T {24 fF} 2360 350 0 0 0.2 0.2 {}
-T {Every StrongARM node carries tens of fF and the tail passes a few uA, so the decision takes about 10 ns. With junction capacitance alone the tail and output nodes swung by volts within one time step as P1 rose, and the transient ended in NaN.} 1440 420 0 0 0.25 0.25 {}
+T {Every StrongARM node carries tens of fF and the tail passes a few uA, so the decision takes about 10 ns. With junction capacitance alone the modulator transient ended in NaN as P1 rose.} 1440 420 0 0 0.25 0.25 {}
 T {SET-RESET LATCH} -60 790 0 0 0.5 0.5 {}
 T {Strong NMOS set and reset against weak keepers: no series stack, and the stored bit regenerates only slowly.} -60 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

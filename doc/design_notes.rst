@@ -75,7 +75,10 @@ Records ended in NaN as phase 1 started
    held only a few fF of junction capacitance, and the tail device switched tens of
    µA into them as P1 rose, so a Newton iterate over a nanosecond step threw them
    far outside the rails. The tail node also floats through the reset phase.
-   *Tried*: three changes that were not kept. A latch of weak cross-coupled inverters
+   *Tried*: on the first circuit, trapezoidal and backward-Euler integration,
+   current tolerances of 0.1 and 1 nA, 1 TΩ shunts on every node and the KLU
+   solver only moved the stops; KLU stays in the modulator fixture. Then three
+   changes to the comparator that were not kept. A latch of weak cross-coupled inverters
    with NMOS set and reset in place of the NOR latch removed the state flip seen in
    the last accepted step of some stops, but 150 µs records still stopped at tt
    (92.8 µs) and ss_cold (27.4 µs). The same latch with the tail precharged high

@@ -150,7 +150,8 @@ with the corners and the drawn core.
        budget of 5, so the locked rows cannot fit CI on 8 cores, nor on 2.
      - major
      - The clock generator cut from 86 transistors and four RC lines to 46
-       transistors, and a 100 ns print step in the modulator benches.
+       transistors. A 100 ns print step saved 9 % more but broke the power-up,
+       so the benches keep 20 ns.
      - Wall time of ``make uc1`` (6.3 minutes) and of two CI runs (25.3 and 29.6
        minutes, 184.5 and 217.6 core-minutes) in the README
      - run (record budget missed)

@@ -87,26 +87,6 @@ C {lab_pin.sym} 1040 230 0 0 {name=l42 lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=CIP4 model=cap_cmim w=15.76u l=15.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l43 lab=SUMP}
 C {lab_pin.sym} 1300 230 0 0 {name=l44 lab=OUTP}
-C {sg13g2_pr/cap_cpara.sym} 1560 200 0 0 {name=CWP1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1560 170 0 0 {name=l45 lab=BPP}
-C {lab_pin.sym} 1560 230 0 0 {name=l46 lab=VSS}
-T {bottom-plate wiring} 1520 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 200 0 0 {name=CWP2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l47 lab=TPP}
-C {lab_pin.sym} 1820 230 0 0 {name=l48 lab=VSS}
-T {top-plate wiring} 1780 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CWP3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l49 lab=SUMP}
-C {lab_pin.sym} 0 430 0 0 {name=l50 lab=VSS}
-T {summing-node wiring} -40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 400 0 0 {name=CWP4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 260 370 0 0 {name=l51 lab=OUTP}
-C {lab_pin.sym} 260 430 0 0 {name=l52 lab=VSS}
-T {output wiring} 220 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 400 0 0 {name=CWP5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 520 430 0 0 {name=l54 lab=SUMP}
-T {output to summing coupling} 480 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MSNN l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l55 lab=VINN}
 C {lab_pin.sym} 760 400 0 0 {name=l56 lab=P1}
@@ -165,23 +145,3 @@ C {lab_pin.sym} 1820 630 0 0 {name=l96 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CIN4 model=cap_cmim w=15.76u l=15.76u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l97 lab=SUMN}
 C {lab_pin.sym} 0 830 0 0 {name=l98 lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 260 800 0 0 {name=CWN1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 260 770 0 0 {name=l99 lab=BPN}
-C {lab_pin.sym} 260 830 0 0 {name=l100 lab=VSS}
-T {bottom-plate wiring} 220 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CWN2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 520 770 0 0 {name=l101 lab=TPN}
-C {lab_pin.sym} 520 830 0 0 {name=l102 lab=VSS}
-T {top-plate wiring} 480 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 800 0 0 {name=CWN3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 770 0 0 {name=l103 lab=SUMN}
-C {lab_pin.sym} 780 830 0 0 {name=l104 lab=VSS}
-T {summing-node wiring} 740 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CWN4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 0 {name=l105 lab=OUTN}
-C {lab_pin.sym} 1040 830 0 0 {name=l106 lab=VSS}
-T {output wiring} 1000 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=CWN5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l107 lab=OUTN}
-C {lab_pin.sym} 1300 830 0 0 {name=l108 lab=SUMN}
-T {output to summing coupling} 1260 850 0 0 0.2 0.2 {}

@@ -78,26 +78,6 @@ T {Ci = 2 Cs: gain 0.5} 220 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 200 0 0 {name=CIP2 model=cap_cmim w=9.07u l=9.07u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l37 lab=SUMP}
 C {lab_pin.sym} 520 230 0 0 {name=l38 lab=OUTP}
-C {sg13g2_pr/cap_cpara.sym} 780 200 0 0 {name=CWP1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 780 170 0 0 {name=l39 lab=BPP}
-C {lab_pin.sym} 780 230 0 0 {name=l40 lab=VSS}
-T {bottom-plate wiring} 740 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 200 0 0 {name=CWP2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 170 0 0 {name=l41 lab=TPP}
-C {lab_pin.sym} 1040 230 0 0 {name=l42 lab=VSS}
-T {top-plate wiring} 1000 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=CWP3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l43 lab=SUMP}
-C {lab_pin.sym} 1300 230 0 0 {name=l44 lab=VSS}
-T {summing-node wiring} 1260 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 200 0 0 {name=CWP4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 170 0 0 {name=l45 lab=OUTP}
-C {lab_pin.sym} 1560 230 0 0 {name=l46 lab=VSS}
-T {output wiring} 1520 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 200 0 0 {name=CWP5 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l47 lab=OUTP}
-C {lab_pin.sym} 1820 230 0 0 {name=l48 lab=SUMP}
-T {output to summing coupling} 1780 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSNN l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=VINN}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=P1}
@@ -147,23 +127,3 @@ C {lab_pin.sym} 260 630 0 0 {name=l84 lab=OUTN}
 C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CIN2 model=cap_cmim w=9.07u l=9.07u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l85 lab=SUMN}
 C {lab_pin.sym} 520 630 0 0 {name=l86 lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 780 600 0 0 {name=CWN1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 780 570 0 0 {name=l87 lab=BPN}
-C {lab_pin.sym} 780 630 0 0 {name=l88 lab=VSS}
-T {bottom-plate wiring} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 600 0 0 {name=CWN2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 570 0 0 {name=l89 lab=TPN}
-C {lab_pin.sym} 1040 630 0 0 {name=l90 lab=VSS}
-T {top-plate wiring} 1000 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CWN3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=l91 lab=SUMN}
-C {lab_pin.sym} 1300 630 0 0 {name=l92 lab=VSS}
-T {summing-node wiring} 1260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=CWN4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 570 0 0 {name=l93 lab=OUTN}
-C {lab_pin.sym} 1560 630 0 0 {name=l94 lab=VSS}
-T {output wiring} 1520 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 600 0 0 {name=CWN5 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l95 lab=OUTN}
-C {lab_pin.sym} 1820 630 0 0 {name=l96 lab=SUMN}
-T {output to summing coupling} 1780 650 0 0 0.2 0.2 {}

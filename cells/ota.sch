@@ -248,28 +248,3 @@ C {lab_pin.sym} 3060 190 0 0 {name=l150 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3100 220 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3100 190 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {0.1 uA from VBN} 3020 235 0 0 0.18 0.18 {}
-T {WIRE LOADS} 2060 310 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 2120 460 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2120 430 0 1 {name=l153 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2120 490 0 1 {name=l154 sig_type=std_logic lab=VSS}
-T {OUTP wiring} 2060 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2440 460 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2440 430 0 1 {name=l155 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2440 490 0 1 {name=l156 sig_type=std_logic lab=VSS}
-T {OUTN wiring} 2380 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2760 460 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2760 430 0 1 {name=l157 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 2760 490 0 1 {name=l158 sig_type=std_logic lab=VSS}
-T {foldp wiring} 2700 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3080 460 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3080 430 0 1 {name=l159 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 3080 490 0 1 {name=l160 sig_type=std_logic lab=VSS}
-T {foldn wiring} 3020 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 460 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3400 430 0 1 {name=l161 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 3400 490 0 1 {name=l162 sig_type=std_logic lab=VSS}
-T {INP wiring} 3340 505 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3720 460 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3720 430 0 1 {name=l163 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 3720 490 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {INN wiring} 3660 505 0 0 0.18 0.18 {}

@@ -16,23 +16,24 @@ vds ds 0 pwl(0 0 30n 0 32n {vdd} {period+30n} {vdd} {period+32n} 0 {2*period+30n
 + {2*period+32n} {vdd} {4*period+30n} {vdd} {4*period+32n} 0 {5*period+30n} 0) r=30n
 
 * CAPACITANCE PROBES
-* Static copies of int1_sc at the same corner: one measures Cs from the bottom
-* plate to the summing node, two measure the summing node with the top-plate
-* switch closed and open. Their difference less Cs is the top-plate parasitic.
+* Static copies of int1 at the same corner, outputs held and OTA unbiased: one
+* measures Cs from the bottom plate to the summing node, two measure the
+* summing node with the top-plate switch closed and open. Their difference
+* less Cs is the top-plate parasitic.
 vhi hi 0 {vdd}
 vlo lo 0 0
 vcs_in csin 0 dc 0.6 ac 1
 vcs_sum cssum 0 dc 0.3 ac 0
 vcs_out csout 0 {vdd/2}
-xcs csin csin vrefp vrefn vcmi cssum cssum csout csout hi lo lo hi lo hi lo hi vdd 0 int1_sc
+xcs csin csin vrefp vrefn vcmi csout csout cssum cssum hi lo lo hi lo hi lo hi vdd vcmo vdd 0 int1
 von_in onin 0 0.6
 von_sum onsum 0 dc 0.3 ac 1
 von_out onout 0 {vdd/2}
-xon onin onin vrefp vrefn vcmi onsum onsum onout onout hi lo lo hi lo hi lo hi vdd 0 int1_sc
+xon onin onin vrefp vrefn vcmi onout onout onsum onsum hi lo lo hi lo hi lo hi vdd vcmo vdd 0 int1
 voff_in offin 0 0.6
 voff_sum offsum 0 dc 0.3 ac 1
 voff_out offout 0 {vdd/2}
-xoff offin offin vrefp vrefn vcmi offsum offsum offout offout hi lo lo lo lo hi lo hi vdd 0 int1_sc
+xoff offin offin vrefp vrefn vcmi offout offout offsum offsum hi lo lo lo lo hi lo hi vdd vcmo vdd 0 int1
 
 .control
 set num_threads=1

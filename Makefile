@@ -5,7 +5,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim test uc1 overlap robust clean
+.PHONY: all setup netlists cosim test uc1 overlap robust crossed crossed-runs clean
 
 all: netlists cosim
 
@@ -61,3 +61,38 @@ robust: setup netlists
 	{ echo "# make robust: short uc1 records, schematic, tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
 	  tclsh scripts/robust.tcl; \
 	} 2>&1 | tee doc/results/robust.txt
+
+# CROSSED CORNERS
+# The shortest bench of each analog block at every case of corners/crossed.toml.
+
+CROSSED := corners/crossed.toml
+CROSSED_CASES := ss_high_cold ff_low_hot ss_bcs_low_cold ss_bcs_low_hot ss_bcs_high_cold \
+  ss_bcs_high_hot ff_wcs_low_cold ff_wcs_low_hot ff_wcs_high_cold ff_wcs_high_hot
+CROSSED_BENCHES := ota1_dc ota_loop bias_start clockgen comparator int1_step
+CROSSED_RUNS := $(foreach case,$(CROSSED_CASES),$(CROSSED_BENCHES:%=build/crossed/$(case)/%.log))
+
+# Three runs at a time, because other work shares the machine. The CPU time of all
+# runs is what the shell reports for its children after the sub-make.
+crossed: setup netlists
+	@rm -rf build/crossed
+	@mkdir -p build/crossed doc/results
+	@$(MAKE) -s -j3 crossed-runs; times > build/crossed/cpu.txt
+	@{ echo "# make crossed: signoff sim $(CROSSED) BENCH --corner CASE --at temp=T --samples 0 -j 1, schematic, tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
+	  echo "# low 1.14 V, high 1.32 V, cold -40 C, hot 125 C; bcs or wcs passives as named, else those of the process's own corner"; \
+	  for case in $(CROSSED_CASES); do \
+	    echo; echo "## $$case"; \
+	    for bench in $(CROSSED_BENCHES); do cat build/crossed/$$case/$$bench.log; done; \
+	  done; \
+	  echo; echo "## Summary"; \
+	  echo "CPU time of the runs, user and system: $$(tail -n 1 build/crossed/cpu.txt)"; \
+	  echo; tclsh scripts/crossed.tcl -folder build/crossed -cases "$(CROSSED_CASES)"; \
+	} > doc/results/crossed.txt 2>&1; status=$$?; cat doc/results/crossed.txt; exit $$status
+
+crossed-runs: $(CROSSED_RUNS)
+
+# The included rows sweep both temperature ends, so --at holds each run to its case's
+# own temperature. A run that misses or errors keeps its log for the summary.
+build/crossed/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSED) $(*F) --corner $(*D) --at temp=$(if $(filter %_cold,$(*D)),-40,125) \
+	  --samples 0 -j 1 --out build/crossed/$* > $@ 2>&1 || true

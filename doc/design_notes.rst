@@ -130,6 +130,25 @@ CMFB phase margin of 7 to 40 degrees in integrator 2
    *Fix*: fewer CMFB microamps, a replica at 2.75 times, and narrow degeneration
    devices.
 
+Gain of 36 dB at the edge of the swing
+   *Symptom*: ``ota1_dc`` read 36.4 dB at ±0.343 V a side at ss, 1.14 V, 125 C,
+   against 56.9 dB at rest (schematic).
+   *Cause*: at that swing both cascodes sat in triode (PMOS 56 mV, NMOS 71 mV
+   of Vds) while the bottom devices kept 0.12 to 0.2 V, and the output common
+   mode stood 48 mV high, so the PMOS side had 0.18 V for two devices. The
+   CMFB pairs cannot sense outputs down at 0.23 V, so that shift stays.
+   *Attempts* (``ota1_dc`` at that corner, scripted sweeps of the schematic):
+   cascode biases forced from the bench alone gave 37.8 dB at most; output
+   stack twice as wide gave 37.1 dB; four times wider PMOS, 4 µm sinks and
+   VCMO moved 50 mV gave 45 dB but 54 dB at rest and a 140 mV common-mode
+   error at -40 C, so it was dropped.
+   *Fix*: PMOS top and cascode four times wider (W/L 48 and 64), NMOS cascode
+   twice (W/L 24), and a 0.45 µm cascode bias diode. Gain at swing is 40.2 dB
+   at 125 C and 40.0 dB at -40 C at ss, rest gain 56.9 dB, phase margins
+   above 69 degrees (CMFB 57.6). The rest of the shortfall from 46 dB is the
+   0.23 V of headroom a side at 1.14 V, which the model carries as gain
+   against output.
+
 Common-mode loop cannot be broken at the ports
    *Symptom*: no port reaches the CMFB loop for a loop-gain measurement.
    *Cause*: the sense gates sit on OUTP and OUTN inside the cell.

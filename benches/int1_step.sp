@@ -12,7 +12,7 @@ vds ds 0 pulse(0 {vdd} 30n 2n 2n {period-2n} {2*period})
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(p2) v(p2e) v(halfref)
-tran 20n 10u uic
+tran 20n 10u 0 1n uic
 let half = v(halfref)[0]
 let vod = v(o1p) - v(o1n)
 

@@ -43,12 +43,12 @@ C {lab_pin.sym} 500 -40 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 540 -10 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {sink unit cell, same density as the sinks} 460 5 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 190 0 0 {name=MDNC l=8u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 190 0 0 {name=MDNC l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 160 0 1 {name=l21 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 500 190 0 0 {name=l22 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 540 220 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 190 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {W/L 0.056: sink and cascode share the swing at 125 C} 460 235 0 0 0.18 0.18 {}
+T {W/L 0.04: folding node near 0.2 V at 125 C} 460 235 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 420 0 0 {name=MLEGP l=8u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 390 0 1 {name=l25 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 500 420 0 0 {name=l26 sig_type=std_logic lab=vbn}
@@ -74,42 +74,42 @@ C {lab_pin.sym} 1140 -500 0 0 {name=l38 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1180 -470 0 1 {name=l39 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1180 -500 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {48 um2 for flicker; weak inversion for gm} 1100 -455 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -270 0 0 {name=MTOPP l=1u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -270 0 0 {name=MTOPP l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -300 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -270 0 0 {name=l42 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 860 -240 0 1 {name=l43 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 860 -270 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {1.375 uA; W/L 48 keeps it saturated at swing} 780 -225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -270 0 0 {name=MTOPN l=1u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.375 uA from the replica and CMFB} 780 -225 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -270 0 0 {name=MTOPN l=1u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 -270 0 0 {name=l46 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1180 -240 0 1 {name=l47 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1180 -270 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {1.375 uA; W/L 48 keeps it saturated at swing} 1100 -225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -40 0 0 {name=MCASPP l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.375 uA from the replica and CMFB} 1100 -225 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -40 0 0 {name=MCASPP l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -70 0 1 {name=l49 sig_type=std_logic lab=topp}
 C {lab_pin.sym} 820 -40 0 0 {name=l50 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 860 -10 0 1 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 860 -40 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {W/L 64: deep weak inversion for the swing} 780 5 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -40 0 0 {name=MCASPN l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion: 0.11 V Vdsat} 780 5 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -40 0 0 {name=MCASPN l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -70 0 1 {name=l53 sig_type=std_logic lab=topn}
 C {lab_pin.sym} 1140 -40 0 0 {name=l54 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1180 -10 0 1 {name=l55 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 -40 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {W/L 64: deep weak inversion for the swing} 1100 5 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 190 0 0 {name=MCASNP l=3u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion: 0.11 V Vdsat} 1100 5 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 190 0 0 {name=MCASNP l=3u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 160 0 1 {name=l57 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 820 190 0 0 {name=l58 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 860 220 0 1 {name=l59 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 860 190 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {W/L 24, L=3u: gain at swing; longer lowers the fold pole} 780 235 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 190 0 0 {name=MCASNN l=3u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L=3u: gain at 125 C; longer lowers the fold pole} 780 235 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 190 0 0 {name=MCASNN l=3u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 160 0 1 {name=l61 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1140 190 0 0 {name=l62 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1180 220 0 1 {name=l63 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1180 190 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {W/L 24, L=3u: gain at swing; longer lowers the fold pole} 1100 235 0 0 0.18 0.18 {}
+T {L=3u: gain at 125 C; longer lowers the fold pole} 1100 235 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 420 0 0 {name=MSINKP l=8u w=33u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 390 0 1 {name=l65 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 820 420 0 0 {name=l66 sig_type=std_logic lab=vbn}
@@ -148,19 +148,19 @@ C {lab_pin.sym} 1460 -40 0 0 {name=l86 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1500 -10 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 -40 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {4 units: 2/11 of a sink at the same Vds} 1420 5 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 190 0 0 {name=MRCAS l=3u w=26.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 190 0 0 {name=MRCAS l=3u w=13.1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 160 0 1 {name=l89 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1460 190 0 0 {name=l90 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1500 220 0 1 {name=l91 sig_type=std_logic lab=replica_fold}
 C {lab_pin.sym} 1500 190 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {cascode density, so the fold voltage matches} 1420 235 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -40 0 0 {name=MDTOP l=1u w=17.44u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -40 0 0 {name=MDTOP l=1u w=4.36u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -70 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -40 0 0 {name=l94 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1820 -10 0 1 {name=l95 sig_type=std_logic lab=replica_top}
 C {lab_pin.sym} 1820 -40 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {top density at 0.5 uA} 1740 5 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 190 0 0 {name=MDTOPC l=1u w=23.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 190 0 0 {name=MDTOPC l=1u w=5.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 160 0 1 {name=l97 sig_type=std_logic lab=replica_top}
 C {lab_pin.sym} 1780 190 0 0 {name=l98 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1820 220 0 1 {name=l99 sig_type=std_logic lab=cmfb}

@@ -131,23 +131,28 @@ CMFB phase margin of 7 to 40 degrees in integrator 2
    devices.
 
 Gain of 36 dB at the edge of the swing
-   *Symptom*: ``ota1_dc`` read 36.4 dB at ±0.343 V a side at ss, 1.14 V, 125 C,
+   *Symptom*: ``ota1_dc`` reads 36.4 dB at ±0.343 V a side at ss, 1.14 V, 125 C,
    against 56.9 dB at rest (schematic).
-   *Cause*: at that swing both cascodes sat in triode (PMOS 56 mV, NMOS 71 mV
-   of Vds) while the bottom devices kept 0.12 to 0.2 V, and the output common
-   mode stood 48 mV high, so the PMOS side had 0.18 V for two devices. The
-   CMFB pairs cannot sense outputs down at 0.23 V, so that shift stays.
-   *Attempts* (``ota1_dc`` at that corner, scripted sweeps of the schematic):
-   cascode biases forced from the bench alone gave 37.8 dB at most; output
-   stack twice as wide gave 37.1 dB; four times wider PMOS, 4 µm sinks and
-   VCMO moved 50 mV gave 45 dB but 54 dB at rest and a 140 mV common-mode
-   error at -40 C, so it was dropped.
-   *Fix*: PMOS top and cascode four times wider (W/L 48 and 64), NMOS cascode
-   twice (W/L 24), and a 0.45 µm cascode bias diode. Gain at swing is 40.2 dB
-   at 125 C and 40.0 dB at -40 C at ss, rest gain 56.9 dB, phase margins
-   above 69 degrees (CMFB 57.6). The rest of the shortfall from 46 dB is the
-   0.23 V of headroom a side at 1.14 V, which the model carries as gain
-   against output.
+   *Cause*: at that swing both cascodes sit in triode (PMOS 56 mV, NMOS 71 mV
+   of Vds) while the bottom devices keep 0.12 to 0.2 V, and the output common
+   mode stands 48 mV high, so the PMOS side has 0.18 V for two devices. The
+   CMFB pairs cannot sense an output down at 0.23 V, so that shift stays.
+   *Attempts* (``ota1_dc`` and ``int1_step`` at ss, schematic):
+
+   - cascode biases forced from the bench: 37.8 dB at most, and the rest gain
+     falls once the NMOS cascode bias drops;
+   - PMOS top and cascode twice as wide: 39.6 dB, but ``int1_step`` then reads
+     0.098 % at ss, -40 C against 0.076 %, because the PMOS cascode pole moves
+     down with the wider devices;
+   - PMOS four times and NMOS cascode twice as wide with a 0.45 µm bias diode:
+     40.2 dB and 0.110 %, which misses the 0.1 % settling row;
+   - four times wider PMOS, 4 µm sinks and VCMO 50 mV lower: 45 dB, with
+     54 dB at rest and a 140 mV common-mode error at -40 C.
+
+   *Fix*: none in the circuit. Settling is a binding row and the swing gain is
+   not, so the output stack keeps its sizes. ``ota1_dc`` prints the gain
+   against differential output from 0.1 to 0.75 V (``av_db_p*``, ``av_db_m*``)
+   at every corner, and the model takes its own table from integrator 1.
 
 Common-mode loop cannot be broken at the ports
    *Symptom*: no port reaches the CMFB loop for a loop-gain measurement.

@@ -38,6 +38,13 @@ A longer print step broke the power-up
    *Fix*: the modulator benches keep the 20 ns print step. The 9 % saved is not
    worth a record that may stop.
 
+Settling figure followed the print step
+   *Symptom*: ``int1_step`` read 0.031 % at ss, -40 C, and 0.077 % once the
+   maximum step was 1 ns (0.5 ns gives the same).
+   *Cause*: ``tran 20n`` lets the step grow to 20 ns on a settling tail with a
+   time constant of about 25 ns.
+   *Fix*: a 1 ns maximum step in ``int1_step``, which doubles its run time.
+
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock
    pin.

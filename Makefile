@@ -1,13 +1,15 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := ota int1_sc int2_sc comparator clockgen bias testmux
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim test uc1 overlap robust clean
+.PHONY: all setup netlists cosim layout test uc1 overlap robust clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 setup: build/.setup
 
@@ -41,6 +43,20 @@ build/netlist/%.spice: cells/%.sch
 	  || { cat build/netlist/$*.log; rm -f $@; echo "netlist of $* is incomplete"; exit 1; }
 	@! grep -i 'not found\|error' build/netlist/$*.log \
 	  || { rm -f $@; echo "xschem reported a problem in $*"; exit 1; }
+
+# LAYOUT
+# Magic stays at its prompt after an error in the script and exits 0 at the
+# end of input, so the log is checked and the GDS must be new.
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl \
+	  < /dev/null > int1.log 2>&1
+	@! grep -i 'error' build/layout/int1.log || { rm -f $@; exit 1; }
+	@test -s $@ || { cat build/layout/int1.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 clean:
 	rm -rf build

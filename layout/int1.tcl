@@ -1,0 +1,545 @@
+# DEVICES
+# One line per schematic device, total width and fingers as in the schematic.
+# Parts above 1 split a device into equal instances that the rows can interleave.
+#   name     kind  w      l    nf parts drain         gate        source
+set device_table {
+    MSNP     nmos  2      0.3  1  1  VINP          P1          BPP
+    MRNP1    nmos  2      0.3  1  1  VREFP         P2P         BPP
+    MRNP2    nmos  2      0.3  1  1  VREFN         P2N         BPP
+    MTP1     nmos  2      0.2  1  1  TPP           P1E         VCMI
+    MTP2     nmos  2      0.2  1  1  TPP           P2E         SUMP
+    MSNN     nmos  2      0.3  1  1  VINN          P1          BPN
+    MRNN1    nmos  2      0.3  1  1  VREFN         P2P         BPN
+    MRNN2    nmos  2      0.3  1  1  VREFP         P2N         BPN
+    MTN1     nmos  2      0.2  1  1  TPN           P1E         VCMI
+    MTN2     nmos  2      0.2  1  1  TPN           P2E         SUMN
+    MSPP     pmos  4      0.3  1  1  VINP          P1B         BPP
+    MRPP1    pmos  4      0.3  1  1  VREFP         P2PB        BPP
+    MRPP2    pmos  4      0.3  1  1  VREFN         P2NB        BPP
+    MSPN     pmos  4      0.3  1  1  VINN          P1B         BPN
+    MRPN1    pmos  4      0.3  1  1  VREFN         P2PB        BPN
+    MRPN2    pmos  4      0.3  1  1  VREFP         P2NB        BPN
+    MREF     pmos  8      2    4  1  IB            IB          VDD
+    MTAIL    pmos  22     2    11 1  tail          IB          VDD
+    MLEGN    pmos  2      2    1  1  vbn           IB          VDD
+    MLEGC    pmos  1      2    1  1  vbnc          IB          VDD
+    MDN      nmos  3      8    1  1  vbn           vbn         VSS
+    MDNC     nmos  0.3    8    1  1  vbnc          vbnc        VSS
+    MLEGP    nmos  1.5    8    1  1  vbpc          vbn         VSS
+    MDPC     pmos  0.5    4    1  1  vbpc          vbpc        VDD
+    MINP     pmos  48     1    8  2  foldn         SUMN        tail
+    MINN     pmos  48     1    8  2  foldp         SUMP        tail
+    MTOPP    pmos  12     1    6  1  topp          cmfb        VDD
+    MTOPN    pmos  12     1    6  1  topn          cmfb        VDD
+    MCASPP   pmos  16     1    2  1  OUTP          vbpc        topp
+    MCASPN   pmos  16     1    2  1  OUTN          vbpc        topn
+    MCASNP   nmos  36     3    6  1  OUTP          vbnc        foldp
+    MCASNN   nmos  36     3    6  1  OUTN          vbnc        foldn
+    MSINKP   nmos  33     8    11 1  foldp         vbn         VSS
+    MSINKN   nmos  33     8    11 1  foldn         vbn         VSS
+    MRTAIL   pmos  4      2    2  1  replica_tail  IB          VDD
+    MRINP    pmos  8.7    1    2  1  replica_fold  SUMN        replica_tail
+    MRINN    pmos  8.7    1    2  1  replica_fold  SUMP        replica_tail
+    MRSINK   nmos  12     8    4  1  replica_fold  vbn         VSS
+    MRCAS    nmos  13.1   3    2  1  cmfb          vbnc        replica_fold
+    MDTOP    pmos  4.36   1    2  1  replica_top   cmfb        VDD
+    MDTOPC   pmos  5.8    1    1  1  cmfb          vbpc        replica_top
+    MDMIR    pmos  1      1    1  1  cm_mirror     cm_mirror   VDD
+    MMIR     pmos  1      1    1  1  cmfb          cm_mirror   VDD
+    MCMPS    nmos  0.3    6    1  1  cm_mirror     sensep      cmp_sense
+    MCMPR    nmos  0.3    6    1  1  cmfb          VCMO        cmp_ref
+    MCMPD    nmos  0.15   60   1  1  cmp_sense     VDD         cmp_ref
+    MCMPT1   nmos  1.2    8    1  1  cmp_sense     vbn         VSS
+    MCMPT2   nmos  1.2    8    1  1  cmp_ref       vbn         VSS
+    MCMNS    nmos  0.3    6    1  1  cm_mirror     sensen      cmn_sense
+    MCMNR    nmos  0.3    6    1  1  cmfb          VCMO        cmn_ref
+    MCMND    nmos  0.15   60   1  1  cmn_sense     VDD         cmn_ref
+    MCMNT1   nmos  1.2    8    1  1  cmn_sense     vbn         VSS
+    MCMNT2   nmos  1.2    8    1  1  cmn_ref       vbn         VSS
+    RSENSEP  rppd  0.5    10   1  1  OUTP          -           sensep
+    RSENSEN  rppd  0.5    10   1  1  OUTN          -           sensen
+}
+
+# ROWS, TOP TO BOTTOM
+# The input pair's halves sit ABBA about the row's own centre.
+set rows {
+    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCMPS MCMPR MCMNR MCMNS RSENSEN}
+    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MRTAIL MRINP MINP.1 MINN.1 MINN.2 MINP.2 MRINN MTAIL MREF}
+    {pmos MLEGN MLEGC MDPC MTOPP MCASPP MDTOPC MDTOP MDMIR MMIR MCASPN MTOPN}
+    {nmos MCASNP MRCAS MDN MDNC MLEGP MCMPT1 MCMPT2 MCMNT1 MCMNT2 MCASNN}
+    {nmos MSINKP MRSINK}
+    {nmos MSINKN}
+    {nmos MCMPD MCMND}
+}
+
+# CAPACITOR ARRAY
+# Rows of the 3 x 4 core; each group's units are placed point-symmetric about
+# the centre. A ring of shorted dummies surrounds it.
+#   group  top   bottom
+set cap_groups {
+    A  TPP   BPP
+    B  TPN   BPN
+    C  SUMP  OUTP
+    D  SUMN  OUTN
+}
+set cap_core {
+    {C A B D}
+    {D C C D}
+    {D B A C}
+}
+set cap_size 15.76
+
+# PITCHES
+set track_pitch 0.7             ;# metal3 channel tracks
+set riser_pitch 0.6             ;# metal4 risers and array lines
+set device_gap 1.2              ;# diffusion to diffusion in a row
+set unit_gap 6.0                ;# room for the lines between array columns
+set unit_row_gap 1.0
+
+# Geometry helpers
+
+proc snap {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    paint $layer
+}
+
+# Vias go in after every wire, so that no later paint overwrites a cut.
+set pending_vias {}
+
+proc via {level x y} {
+    lappend ::pending_vias [list $level $x $y]
+}
+
+# The kit's via procedures read the box in internal units.
+proc draw_vias {} {
+    units internal
+    foreach entry $::pending_vias {
+        lassign $entry level x y
+        if {$level == 5} {
+            box values [snap [expr {$x - 0.31}]]um [snap [expr {$y - 0.31}]]um \
+                [snap [expr {$x + 0.31}]]um [snap [expr {$y + 0.31}]]um
+            sg13g2::via5_draw
+        } else {
+            box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
+                [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+            sg13g2::via${level}_draw
+        }
+    }
+    units microns
+}
+
+proc vertical {layer x y0 y1 {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
+        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+proc horizontal {layer y x0 x1 {half 0.15}} {
+    rect $layer [expr {min($x0, $x1) - $half}] [expr {$y - $half}] \
+        [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+# Bounding box of some layers of an instance's cell, in the cell's own frame
+proc layer_box {cell layers} {
+    load $cell
+    select top cell
+    select clear
+    select area $layers
+    set found [select bbox]
+    load int1
+    return $found
+}
+
+# Every terminal that drops into a channel: net, x, and the y where its metal2 starts
+set drops {}
+
+proc drop {row net x y} {
+    lappend ::drops [list $row $net $x $y]
+}
+
+drc off
+load int1
+
+# DEVICE GENERATION
+# Every part is drawn apart first and measured in its cell's frame: bbox,
+# source/drain contacts, gate contacts.
+set parts {}
+set spare_x 0
+foreach line [split $device_table "\n"] {
+    if {[llength $line] < 9} continue
+    lassign $line name kind w l nf count drain gate source
+    for {set i 1} {$i <= $count} {incr i} {
+        set part [expr {$count > 1 ? "$name.$i" : $name}]
+        set instance [string map {. _} $part]
+        # A copy drawn on top of an identical one is refused, so each starts apart.
+        box values ${spare_x}um 500um ${spare_x}um 500um
+        set spare_x [expr {$spare_x + 100}]
+        if {$kind eq "rppd"} {
+            magic::gencell sg13g2::rppd $instance w $w l $l guard 0 bar 0
+            set contact_types pc
+        } else {
+            set fingers [expr {$nf / $count}]
+            magic::gencell sg13g2::sg13_lv_$kind $instance w [expr {$w / $nf}] l $l \
+                nf $fingers guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 \
+                conn_gates [expr {$fingers > 1}] gate_ring 0 doports 0
+            set contact_types [expr {$kind eq "nmos" ? "ndc" : "pdc"}]
+        }
+        set cell [instance list celldef $instance]
+        load $cell
+        select top cell
+        set bbox [box values]
+        load int1
+        dict set parts $part [dict create instance $instance kind $kind cell $cell \
+            fingers [expr {$kind eq "rppd" ? 1 : $nf / $count}] \
+            drain $drain gate $gate source $source bbox $bbox \
+            contacts [layer_box $cell $contact_types] \
+            gates [expr {$kind eq "rppd" ? {} : [layer_box $cell pc]}]]
+    }
+}
+
+# Place a part so that its cell's point (fx, fy) lands on (x, y)
+proc place {part fx fy x y} {
+    set instance [dict get $::parts $part instance]
+    lassign [dict get $::parts $part bbox] bx0 by0
+    select cell $instance
+    move to [snap [expr {$x - $fx + $bx0}]]um [snap [expr {$y - $fy + $by0}]]um
+    select clear
+}
+
+# DEVICE ROWS
+# Each row hangs from a baseline at the bottom of its source/drain contacts.
+# Source and drain columns rise on metal1 to a via above the row; every
+# terminal then runs down on metal2 to its net's metal3 track in the channel
+# under the row. Gates leave on metal1 below the row, to the left of the part.
+set array_bottom 0.0
+set bus_nets {OUTP OUTN BPP BPN VSS TPP TPN SUMP SUMN}
+set bus_top [expr {$array_bottom - 1.0}]
+set cursor_y [expr {$bus_top - [llength $bus_nets] * $track_pitch - 1.0}]
+set row_index 0
+set row_nets {}
+set row_left [expr {1e9}]
+set row_right [expr {-1e9}]
+set channel_tops {}
+set x_start 0.0
+
+foreach row $rows {
+    set kind [lindex $row 0]
+    set members [lrange $row 1 end]
+
+    set height 0.0
+    foreach part $members {
+        lassign [dict get $parts $part contacts] cx0 cy0 cx1 cy1
+        lassign [dict get $parts $part bbox] bx0 by0 bx1 by1
+        set top [expr {max($by1, $cy1 + 0.6)}]
+        if {[dict get $parts $part kind] eq "rppd"} {set top [expr {max($by1, $cy1 + 0.4)}]}
+        set height [expr {max($height, $top - $cy0)}]
+    }
+    set baseline [snap [expr {$cursor_y - $height}]]
+    set x [expr {$x_start + 1.4}]
+    set lowest $baseline
+    set highest $baseline
+    set nets {}
+
+    foreach part $members {
+        set info [dict get $parts $part]
+        lassign [dict get $info contacts] cx0 cy0 cx1 cy1
+        lassign [dict get $info bbox] bx0 by0 bx1 by1
+        set left [expr {$x + 1.0}]
+        place $part $cx0 $cy0 [expr {$left + 0.07}] $baseline
+        set shift_x [expr {$left + 0.07 - $cx0}]
+        set shift_y [expr {$baseline - $cy0}]
+        set highest [expr {max($highest, $by1 + $shift_y)}]
+        set drain [dict get $info drain]
+        set gate [dict get $info gate]
+        set source [dict get $info source]
+
+        if {[dict get $info kind] eq "rppd"} {
+            # rppd: both heads carry via1 and metal2 from the kit's cell. The
+            # upper head's drop steps right to clear the lower head.
+            set xc [expr {($cx0 + $cx1) / 2 + $shift_x}]
+            set y_low [expr {$cy0 + 0.08 + $shift_y}]
+            set y_high [expr {$cy1 - 0.08 + $shift_y}]
+            horizontal m2 $y_high $xc [expr {$xc + 0.8}]
+            drop $row_index $source $xc $y_low
+            drop $row_index $drain [expr {$xc + 0.8}] $y_high
+            set x [expr {$xc + 1.1}]
+            lappend nets $source $drain
+            continue
+        }
+
+        # source and drain columns
+        set fingers [dict get $info fingers]
+        set pitch [expr {($cx1 - $cx0 - 0.16) / $fingers}]
+        set y_via [expr {$cy1 + $shift_y + 0.4}]
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set xk [expr {$cx0 + 0.08 + $k * $pitch + $shift_x}]
+            set net [expr {$k % 2 == 0 ? $drain : $source}]
+            rect m1 [expr {$xk - 0.13}] [expr {$cy1 + $shift_y - 0.1}] \
+                [expr {$xk + 0.13}] $y_via
+            rect m1 [expr {$xk - 0.15}] [expr {$y_via - 0.15}] \
+                [expr {$xk + 0.15}] [expr {$y_via + 0.15}]
+            via 1 $xk $y_via
+            drop $row_index $net $xk $y_via
+            lappend nets $net
+        }
+
+        # gate: down from the contact bar, then left of the part
+        lassign [dict get $info gates] gx0 gy0 gx1 gy1
+        set gx0 [expr {$gx0 + $shift_x}]
+        set y_gate [expr {($gy0 + $gy1) / 2 + $shift_y}]
+        set y_leave [expr {$y_gate - 0.4}]
+        set x_gate [expr {$left - 0.6}]
+        rect m1 $gx0 [expr {$y_leave - 0.08}] [expr {$gx0 + 0.16}] $y_gate
+        rect m1 [expr {$x_gate - 0.15}] [expr {$y_leave - 0.08}] [expr {$gx0 + 0.16}] \
+            [expr {$y_leave + 0.08}]
+        rect m1 [expr {$x_gate - 0.15}] [expr {$y_leave - 0.15}] [expr {$x_gate + 0.15}] \
+            [expr {$y_leave + 0.15}]
+        via 1 $x_gate $y_leave
+        drop $row_index $gate $x_gate $y_leave
+        lappend nets $gate
+        set lowest [expr {min($lowest, $y_leave)}]
+        set x [expr {$cx1 + $shift_x + 0.07}]
+    }
+    set row_end [expr {$x + 0.6}]
+
+    # body ties: one strip under the row
+    set y_tap [snap [expr {$lowest - 0.6}]]
+    set x_tap [expr {$x_start + 0.5}]
+    set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$x_tap - 0.6}] [expr {$y_tap - 0.5}] [expr {$row_end + 0.6}] $highest
+        rect nsd [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] $row_end [expr {$y_tap + 0.15}]
+        rect nsc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$row_end - 0.07}] \
+            [expr {$y_tap + 0.08}]
+    } else {
+        rect psd [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] $row_end [expr {$y_tap + 0.15}]
+        rect psc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$row_end - 0.07}] \
+            [expr {$y_tap + 0.08}]
+    }
+    rect m1 [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] [expr {$row_end - 0.02}] \
+        [expr {$y_tap + 0.15}]
+    via 1 $x_tap $y_tap
+    drop $row_index $body $x_tap $y_tap
+    lappend nets $body
+
+    dict set row_nets $row_index [lsort -unique $nets]
+    dict set channel_tops $row_index [expr {$y_tap - 0.8}]
+    set row_right [expr {max($row_right, $row_end)}]
+    set cursor_y [expr {$y_tap - 0.8 - [llength [lsort -unique $nets]] * $track_pitch - 1.0}]
+    incr row_index
+}
+
+# CAPACITOR ARRAY
+# Units sit in a 5 x 6 grid, the core in the middle. Each unit hands its top
+# plate (through TopVia1) and its bottom plate to the metal4 lines in the gap
+# on its left; the lines run down to a metal3 bus under the array. A dummy's
+# top plate is tied to its own bottom plate, and the ring is tied to VSS.
+box values 0um 800um 0um 800um
+magic::gencell sg13g2::cap_cmim CUNIT w $cap_size l $cap_size
+set unit_cell [instance list celldef CUNIT]
+select cell CUNIT
+delete
+load int1
+set unit [expr {$cap_size + 1.2}]
+set array_left [expr {$x_start + 2.0}]
+set unit_step_x [expr {$unit + $unit_gap}]
+set unit_step_y [expr {$unit + $unit_row_gap}]
+
+proc unit_origin {r c} {
+    global array_left array_bottom unit_step_x unit_step_y
+    return [list [expr {$array_left + $c * $unit_step_x}] \
+        [expr {$array_bottom + (4 - $r) * $unit_step_y}]]
+}
+
+set cap_group_nets {}
+foreach {group top bottom} $cap_groups {dict set cap_group_nets $group [list $top $bottom]}
+
+set line_x {}
+set line_top {}
+for {set c 1} {$c <= 4} {incr c} {
+    set tops {}
+    set bottoms {}
+    for {set r 1} {$r <= 3} {incr r} {
+        lassign [dict get $cap_group_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] \
+            top bottom
+        lappend tops $top
+        lappend bottoms $bottom
+    }
+    lassign [unit_origin 0 $c] ux
+    set k 0
+    foreach net [concat [lsort -unique $tops] VSS [lsort -unique $bottoms]] {
+        dict set line_x $c $net [expr {$ux - 1.75 - $k * $riser_pitch}]
+        incr k
+    }
+}
+
+proc line_reach {c net y} {
+    global line_top
+    if {![dict exists $line_top $c $net] || [dict get $line_top $c $net] < $y} {
+        dict set line_top $c $net $y
+    }
+}
+
+for {set r 0} {$r <= 4} {incr r} {
+    for {set c 0} {$c <= 5} {incr c} {
+        lassign [unit_origin $r $c] ux uy
+        box values ${ux}um ${uy}um ${ux}um ${uy}um
+        getcell $unit_cell
+        set y_top [expr {$uy + 12.0}]
+        set y_bottom [expr {$uy + 5.0}]
+        set dummy [expr {$r == 0 || $r == 4 || $c == 0 || $c == 5}]
+
+        # top plate out through TopVia1
+        rect m6 [expr {$ux - 1.54}] [expr {$y_top - 0.82}] [expr {$ux + 1.4}] \
+            [expr {$y_top + 0.82}]
+        via 5 [expr {$ux - 0.91}] $y_top
+        if {$dummy} {
+            rect m5 [expr {$ux - 1.22}] [expr {$y_top - 0.3}] [expr {$ux + 0.05}] \
+                [expr {$y_top + 0.3}]
+            if {($r == 0 || $r == 4) && $c > 0} {
+                rect m5 [expr {$ux - $unit_gap - 0.05}] [expr {$uy + 7.5}] \
+                    [expr {$ux + 0.05}] [expr {$uy + 8.5}]
+                if {$c <= 4} {
+                    set x_vss [dict get $line_x $c VSS]
+                    via 4 $x_vss [expr {$uy + 8.0}]
+                    line_reach $c VSS [expr {$uy + 8.0}]
+                }
+            }
+            if {($c == 0 || $c == 5) && $r > 0} {
+                rect m5 [expr {$ux + 8.0}] [expr {$uy + $unit - 0.05}] \
+                    [expr {$ux + 9.0}] [expr {$uy + $unit_step_y + 0.05}]
+            }
+            continue
+        }
+        lassign [dict get $cap_group_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] \
+            top bottom
+        set x_top [dict get $line_x $c $top]
+        horizontal m5 $y_top $x_top [expr {$ux - 0.91}] 0.25
+        via 4 $x_top $y_top
+        line_reach $c $top $y_top
+
+        # bottom plate
+        set x_bottom [dict get $line_x $c $bottom]
+        rect m5 [expr {$x_bottom - 0.2}] [expr {$y_bottom - 0.25}] [expr {$ux + 0.05}] \
+            [expr {$y_bottom + 0.25}]
+        via 4 $x_bottom $y_bottom
+        line_reach $c $bottom $y_bottom
+    }
+}
+
+# CHANNELS AND RISERS
+# Track order keeps the summing nodes away from the outputs.
+set rank {SUMP 0 SUMN 1 TPP 2 TPN 3 VCMI 4 P2E 5 P1E 6 VSS 10 P1 11 P1B 12 P2P 13
+    P2PB 14 P2N 15 P2NB 16 VINP 17 VINN 18 VREFP 19 VREFN 20 BPP 21 BPN 22 VDD 30
+    OUTP 90 OUTN 91}
+proc by_rank {a b} {
+    global rank
+    set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 50}]
+    set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 50}]
+    if {$ra != $rb} {return [expr {$ra - $rb}]}
+    return [string compare $a $b]
+}
+
+set track_y {}
+set track_span {}
+proc reach {channel net x} {
+    global track_span
+    if {[dict exists $track_span $channel $net]} {
+        lassign [dict get $track_span $channel $net] x0 x1
+        dict set track_span $channel $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        dict set track_span $channel $net [list $x $x]
+    }
+}
+
+set k 0
+foreach net $bus_nets {
+    dict set track_y -1 $net [expr {$bus_top - 0.15 - $k * $track_pitch}]
+    incr k
+}
+dict for {row nets} $row_nets {
+    set k 0
+    foreach net [lsort -command by_rank $nets] {
+        dict set track_y $row $net [expr {[dict get $channel_tops $row] - 0.15 - $k * $track_pitch}]
+        incr k
+    }
+}
+
+foreach entry $drops {
+    lassign $entry row net x y
+    set y_track [dict get $track_y $row $net]
+    vertical m2 $x $y $y_track
+    via 2 $x $y_track
+    reach $row $net $x
+}
+
+dict for {c nets} $line_x {
+    dict for {net x} $nets {
+        set y_track [dict get $track_y -1 $net]
+        vertical m4 $x [dict get $line_top $c $net] $y_track
+        via 3 $x $y_track
+        reach -1 $net $x
+    }
+}
+
+set channels_of {}
+dict for {channel nets} $track_y {
+    dict for {net y} $nets {dict lappend channels_of $net $channel}
+}
+set risers {}
+foreach net [lsort -command by_rank [dict keys $channels_of]] {
+    if {[llength [dict get $channels_of $net]] > 1} {lappend risers $net}
+}
+set riser_x {}
+set k 0
+foreach net $risers {
+    set x [expr {$x_start - 1.0 - $k * $riser_pitch}]
+    dict set riser_x $net $x
+    set ys {}
+    foreach channel [dict get $channels_of $net] {
+        set y [dict get $track_y $channel $net]
+        lappend ys $y
+        via 3 $x $y
+        reach $channel $net $x
+    }
+    vertical m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    incr k
+}
+
+dict for {channel nets} $track_span {
+    dict for {net span} $nets {
+        horizontal m3 [dict get $track_y $channel $net] {*}$span
+    }
+}
+
+# PORTS
+set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN SUMP SUMN P1 P1B P1E P2E P2P P2PB P2N P2NB
+    IB VCMO VDD VSS}
+set index 1
+foreach net $ports {
+    if {[dict exists $riser_x $net]} {
+        set x [dict get $riser_x $net]
+        set y [tcl::mathfunc::max {*}[lmap channel [dict get $channels_of $net] \
+            {dict get $track_y $channel $net}]]
+        set layer m4
+    } else {
+        set channel [lindex [dict get $channels_of $net] 0]
+        set x [lindex [dict get $track_span $channel $net] 0]
+        set y [dict get $track_y $channel $net]
+        set layer m3
+    }
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
+        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+    label $net c $layer
+    port make $index
+    incr index
+}
+
+draw_vias
+select top cell
+puts "int1: [box values]"
+gds write int1.gds
+quit -noprompt

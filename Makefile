@@ -7,7 +7,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim layout test uc1 overlap robust clean
+.PHONY: all setup netlists cosim layout layout-plot test uc1 overlap robust clean
 
 all: netlists cosim layout
 
@@ -57,6 +57,10 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	@! grep -i 'error' build/layout/int1.log || { rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/int1.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The picture is committed, so it is remade by hand after a change of the drawing.
+layout-plot: build/layout/int1.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/int1_layout.png
 
 clean:
 	rm -rf build

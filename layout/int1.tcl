@@ -1,6 +1,6 @@
 # DEVICES
-# One line per schematic device, total width and fingers as in the schematic.
-# Parts above 1 split a device into equal instances that the rows can interleave.
+# One line per schematic device, with its total width and fingers. A device of
+# more than one part is split into equal instances that a row can interleave.
 #   name     kind  w      l    nf parts drain         gate        source
 set device_table {
     MSNP     nmos  2      0.3  1  1  VINP          P1          BPP
@@ -24,26 +24,26 @@ set device_table {
     MLEGN    pmos  2      2    1  1  vbn           IB          VDD
     MLEGC    pmos  1      2    1  1  vbnc          IB          VDD
     MDN      nmos  3      8    1  1  vbn           vbn         VSS
-    MDNC     nmos  0.3    8    1  1  vbnc          vbnc        VSS
+    MDNC     nmos  0.45   8    1  1  vbnc          vbnc        VSS
     MLEGP    nmos  1.5    8    1  1  vbpc          vbn         VSS
     MDPC     pmos  0.5    4    1  1  vbpc          vbpc        VDD
-    MINP     pmos  48     1    8  2  foldn         SUMN        tail
-    MINN     pmos  48     1    8  2  foldp         SUMP        tail
-    MTOPP    pmos  12     1    6  1  topp          cmfb        VDD
-    MTOPN    pmos  12     1    6  1  topn          cmfb        VDD
-    MCASPP   pmos  16     1    2  1  OUTP          vbpc        topp
-    MCASPN   pmos  16     1    2  1  OUTN          vbpc        topn
-    MCASNP   nmos  36     3    6  1  OUTP          vbnc        foldp
-    MCASNN   nmos  36     3    6  1  OUTN          vbnc        foldn
+    MINP     pmos  48     1    8  2  foldn         SUMN        tail      # halves for ABBA
+    MINN     pmos  48     1    8  2  foldp         SUMP        tail      # halves for ABBA
+    MTOPP    pmos  48     1    24 1  topp          cmfb        VDD
+    MTOPN    pmos  48     1    24 1  topn          cmfb        VDD
+    MCASPP   pmos  64     1    8  1  OUTP          vbpc        topp
+    MCASPN   pmos  64     1    8  1  OUTN          vbpc        topn
+    MCASNP   nmos  72     3    12 1  OUTP          vbnc        foldp
+    MCASNN   nmos  72     3    12 1  OUTN          vbnc        foldn
     MSINKP   nmos  33     8    11 1  foldp         vbn         VSS
     MSINKN   nmos  33     8    11 1  foldn         vbn         VSS
     MRTAIL   pmos  4      2    2  1  replica_tail  IB          VDD
     MRINP    pmos  8.7    1    2  1  replica_fold  SUMN        replica_tail
     MRINN    pmos  8.7    1    2  1  replica_fold  SUMP        replica_tail
     MRSINK   nmos  12     8    4  1  replica_fold  vbn         VSS
-    MRCAS    nmos  13.1   3    2  1  cmfb          vbnc        replica_fold
-    MDTOP    pmos  4.36   1    2  1  replica_top   cmfb        VDD
-    MDTOPC   pmos  5.8    1    1  1  cmfb          vbpc        replica_top
+    MRCAS    nmos  26.2   3    4  1  cmfb          vbnc        replica_fold
+    MDTOP    pmos  17.44  1    8  1  replica_top   cmfb        VDD
+    MDTOPC   pmos  23.2   1    4  1  cmfb          vbpc        replica_top
     MDMIR    pmos  1      1    1  1  cm_mirror     cm_mirror   VDD
     MMIR     pmos  1      1    1  1  cmfb          cm_mirror   VDD
     MCMPS    nmos  0.3    6    1  1  cm_mirror     sensep      cmp_sense
@@ -56,47 +56,56 @@ set device_table {
     MCMND    nmos  0.15   60   1  1  cmn_sense     VDD         cmn_ref
     MCMNT1   nmos  1.2    8    1  1  cmn_sense     vbn         VSS
     MCMNT2   nmos  1.2    8    1  1  cmn_ref       vbn         VSS
-    RSENSEP  rppd  0.5    10   1  1  OUTP          -           sensep
+    RSENSEP  rppd  0.5    10   1  1  OUTP          -           sensep    # upper head, lower head
     RSENSEN  rppd  0.5    10   1  1  OUTN          -           sensen
 }
 
 # ROWS, TOP TO BOTTOM
-# The input pair's halves sit ABBA about the row's own centre.
+# The input pair's halves sit ABBA about their common centre.
 set rows {
-    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCMPS MCMPR MCMNR MCMNS RSENSEN}
-    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MRTAIL MRINP MINP.1 MINN.1 MINN.2 MINP.2 MRINN MTAIL MREF}
+    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCMPS MCMPR MCMNR MCMNS
+        RSENSEN}
+    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MRTAIL MRINP MINP.1 MINN.1 MINN.2 MINP.2 MRINN MTAIL
+        MREF}
     {pmos MLEGN MLEGC MDPC MTOPP MCASPP MDTOPC MDTOP MDMIR MMIR MCASPN MTOPN}
-    {nmos MCASNP MRCAS MDN MDNC MLEGP MCMPT1 MCMPT2 MCMNT1 MCMNT2 MCASNN}
+    {nmos MCASNP MRCAS MDN MDNC MLEGP MCASNN}
     {nmos MSINKP MRSINK}
-    {nmos MSINKN}
+    {nmos MSINKN MCMPT1 MCMPT2 MCMNT1 MCMNT2}
     {nmos MCMPD MCMND}
 }
 
 # CAPACITOR ARRAY
-# Rows of the 3 x 4 core; each group's units are placed point-symmetric about
-# the centre. A ring of shorted dummies surrounds it.
-#   group  top   bottom
-set cap_groups {
-    A  TPP   BPP
-    B  TPN   BPN
-    C  SUMP  OUTP
-    D  SUMN  OUTN
+# Each group's units are point-symmetric about the centre of the 3 x 4 core.
+set cap_nets {
+    A {TPP  BPP}
+    B {TPN  BPN}
+    C {SUMP OUTP}
+    D {SUMN OUTN}
 }
 set cap_core {
     {C A B D}
     {D C C D}
     {D B A C}
 }
-set cap_size 15.76
+set cap_size 15.76              ;# 375 fF unit, as in int1_sc
+set positive_tops {SUMP TPP}
 
 # PITCHES
-set track_pitch 0.7             ;# metal3 channel tracks
-set riser_pitch 0.6             ;# metal4 risers and array lines
-set device_gap 1.2              ;# diffusion to diffusion in a row
-set unit_gap 6.0                ;# room for the lines between array columns
-set unit_row_gap 1.0
+set track_pitch 0.7             ;# metal3 tracks in a channel
+set line_pitch 0.6              ;# metal4 risers and array lines
+set device_gap 1.0              ;# diffusion to diffusion in a row
+set unit_row_gap 1.0            ;# metal5 plates of stacked units
 
-# Geometry helpers
+# Tracks and risers go in this order, which keeps the two summing nodes apart
+# and both away from the outputs. Nets not named sit at 50.
+set rank {SUMP 0 TPP 1 VCMI 2 P2E 3 P1E 4 VSS 5 P1 11 P1B 12 P2P 13 P2PB 14 P2N 15
+    P2NB 16 VINP 17 VINN 18 VREFP 19 VREFN 20 BPP 21 BPN 22 VDD 30 TPN 39 SUMN 40
+    OUTP 90 OUTN 91}
+
+set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN SUMP SUMN P1 P1B P1E P2E P2P P2PB P2N P2NB
+    IB VCMO VDD VSS}
+
+# HELPERS
 
 proc snap {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -105,31 +114,6 @@ proc snap {value} {
 proc rect {layer x0 y0 x1 y1} {
     box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     paint $layer
-}
-
-# Vias go in after every wire, so that no later paint overwrites a cut.
-set pending_vias {}
-
-proc via {level x y} {
-    lappend ::pending_vias [list $level $x $y]
-}
-
-# The kit's via procedures read the box in internal units.
-proc draw_vias {} {
-    units internal
-    foreach entry $::pending_vias {
-        lassign $entry level x y
-        if {$level == 5} {
-            box values [snap [expr {$x - 0.31}]]um [snap [expr {$y - 0.31}]]um \
-                [snap [expr {$x + 0.31}]]um [snap [expr {$y + 0.31}]]um
-            sg13g2::via5_draw
-        } else {
-            box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-                [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
-            sg13g2::via${level}_draw
-        }
-    }
-    units microns
 }
 
 proc vertical {layer x y0 y1 {half 0.15}} {
@@ -142,7 +126,26 @@ proc horizontal {layer y x0 x1 {half 0.15}} {
         [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
 }
 
-# Bounding box of some layers of an instance's cell, in the cell's own frame
+# Vias are drawn after every wire, so that no later paint covers a cut.
+set vias {}
+
+proc via {level x y} {
+    lappend ::vias [list $level $x $y]
+}
+
+# The kit's via procedures read the box in internal units.
+proc draw_vias {} {
+    units internal
+    foreach entry $::vias {
+        lassign $entry level x y
+        set half [expr {$level == 5 ? 0.31 : 0.1}]
+        box values [snap [expr {$x - $half}]]um [snap [expr {$y - $half}]]um \
+            [snap [expr {$x + $half}]]um [snap [expr {$y + $half}]]um
+        sg13g2::via${level}_draw
+    }
+    units microns
+}
+
 proc layer_box {cell layers} {
     load $cell
     select top cell
@@ -153,35 +156,63 @@ proc layer_box {cell layers} {
     return $found
 }
 
-# Every terminal that drops into a channel: net, x, and the y where its metal2 starts
+proc place {part fx fy x y} {
+    set instance [dict get $::parts $part instance]
+    lassign [dict get $::parts $part bbox] bx0 by0
+    select cell $instance
+    move to [snap [expr {$x - $fx + $bx0}]]um [snap [expr {$y - $fy + $by0}]]um
+    select clear
+}
+
+# Every terminal runs down on metal2 to its net's track in a channel.
 set drops {}
 
-proc drop {row net x y} {
-    lappend ::drops [list $row $net $x $y]
+proc drop {channel net x y} {
+    lappend ::drops [list $channel $net $x $y]
+}
+
+proc by_rank {a b} {
+    set ra [expr {[dict exists $::rank $a] ? [dict get $::rank $a] : 50}]
+    set rb [expr {[dict exists $::rank $b] ? [dict get $::rank $b] : 50}]
+    if {$ra != $rb} {return [expr {$ra - $rb}]}
+    return [string compare $a $b]
+}
+
+set track_span {}
+
+proc reach {channel net x} {
+    global track_span
+    set span [list $x $x]
+    if {[dict exists $track_span $channel $net]} {
+        lassign [dict get $track_span $channel $net] x0 x1
+        set span [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    }
+    dict set track_span $channel $net $span
 }
 
 drc off
 load int1
 
 # DEVICE GENERATION
-# Every part is drawn apart first and measured in its cell's frame: bbox,
-# source/drain contacts, gate contacts.
+# Each part is drawn by the kit's generator away from the others, then
+# measured in its own cell: outline, source/drain contacts, gate contacts.
+# An identical cell placed on top of another is refused, hence the spread.
 set parts {}
 set spare_x 0
 foreach line [split $device_table "\n"] {
+    set line [lindex [split $line "#"] 0]
     if {[llength $line] < 9} continue
     lassign $line name kind w l nf count drain gate source
     for {set i 1} {$i <= $count} {incr i} {
         set part [expr {$count > 1 ? "$name.$i" : $name}]
         set instance [string map {. _} $part]
-        # A copy drawn on top of an identical one is refused, so each starts apart.
         box values ${spare_x}um 500um ${spare_x}um 500um
         set spare_x [expr {$spare_x + 100}]
+        set fingers [expr {$nf / $count}]
         if {$kind eq "rppd"} {
             magic::gencell sg13g2::rppd $instance w $w l $l guard 0 bar 0
             set contact_types pc
         } else {
-            set fingers [expr {$nf / $count}]
             magic::gencell sg13g2::sg13_lv_$kind $instance w [expr {$w / $nf}] l $l \
                 nf $fingers guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 \
                 conn_gates [expr {$fingers > 1}] gate_ring 0 doports 0
@@ -192,50 +223,36 @@ foreach line [split $device_table "\n"] {
         select top cell
         set bbox [box values]
         load int1
-        dict set parts $part [dict create instance $instance kind $kind cell $cell \
-            fingers [expr {$kind eq "rppd" ? 1 : $nf / $count}] \
+        dict set parts $part [dict create instance $instance kind $kind fingers $fingers \
             drain $drain gate $gate source $source bbox $bbox \
             contacts [layer_box $cell $contact_types] \
             gates [expr {$kind eq "rppd" ? {} : [layer_box $cell pc]}]]
     }
 }
 
-# Place a part so that its cell's point (fx, fy) lands on (x, y)
-proc place {part fx fy x y} {
-    set instance [dict get $::parts $part instance]
-    lassign [dict get $::parts $part bbox] bx0 by0
-    select cell $instance
-    move to [snap [expr {$x - $fx + $bx0}]]um [snap [expr {$y - $fy + $by0}]]um
-    select clear
-}
-
 # DEVICE ROWS
-# Each row hangs from a baseline at the bottom of its source/drain contacts.
-# Source and drain columns rise on metal1 to a via above the row; every
-# terminal then runs down on metal2 to its net's metal3 track in the channel
-# under the row. Gates leave on metal1 below the row, to the left of the part.
+# A row stands on the bottom of its source/drain contacts. Each contact column
+# rises on metal1 to a via1 above the part, and gates leave on metal1 under
+# the part to a via1 at its left. From there every terminal runs down on
+# metal2 to the metal3 track of its net in the channel under the row.
 set array_bottom 0.0
-set bus_nets {OUTP OUTN BPP BPN VSS TPP TPN SUMP SUMN}
+set bus_nets {SUMP TPP BPP OUTP VSS OUTN BPN TPN SUMN}
 set bus_top [expr {$array_bottom - 1.0}]
-set cursor_y [expr {$bus_top - [llength $bus_nets] * $track_pitch - 1.0}]
-set row_index 0
-set row_nets {}
-set row_left [expr {1e9}]
-set row_right [expr {-1e9}]
-set channel_tops {}
 set x_start 0.0
+set cursor_y [expr {$bus_top - [llength $bus_nets] * $track_pitch - 1.0}]
+set row_nets {}
+set channel_tops {}
+set row_index 0
 
 foreach row $rows {
-    set kind [lindex $row 0]
+    set row_kind [lindex $row 0]
     set members [lrange $row 1 end]
 
     set height 0.0
     foreach part $members {
         lassign [dict get $parts $part contacts] cx0 cy0 cx1 cy1
         lassign [dict get $parts $part bbox] bx0 by0 bx1 by1
-        set top [expr {max($by1, $cy1 + 0.6)}]
-        if {[dict get $parts $part kind] eq "rppd"} {set top [expr {max($by1, $cy1 + 0.4)}]}
-        set height [expr {max($height, $top - $cy0)}]
+        set height [expr {max($height, max($by1, $cy1 + 0.6) - $cy0)}]
     }
     set baseline [snap [expr {$cursor_y - $height}]]
     set x [expr {$x_start + 1.4}]
@@ -247,47 +264,43 @@ foreach row $rows {
         set info [dict get $parts $part]
         lassign [dict get $info contacts] cx0 cy0 cx1 cy1
         lassign [dict get $info bbox] bx0 by0 bx1 by1
-        set left [expr {$x + 1.0}]
-        place $part $cx0 $cy0 [expr {$left + 0.07}] $baseline
+        set left [expr {$x + $device_gap}]
         set shift_x [expr {$left + 0.07 - $cx0}]
         set shift_y [expr {$baseline - $cy0}]
+        place $part $cx0 $cy0 [expr {$left + 0.07}] $baseline
         set highest [expr {max($highest, $by1 + $shift_y)}]
-        set drain [dict get $info drain]
-        set gate [dict get $info gate]
-        set source [dict get $info source]
+        dict with info {}
 
-        if {[dict get $info kind] eq "rppd"} {
-            # rppd: both heads carry via1 and metal2 from the kit's cell. The
-            # upper head's drop steps right to clear the lower head.
+        # rppd heads carry via1 and metal2 from the kit's cell. The upper
+        # head's drop steps right to clear the lower head.
+        if {$kind eq "rppd"} {
             set xc [expr {($cx0 + $cx1) / 2 + $shift_x}]
             set y_low [expr {$cy0 + 0.08 + $shift_y}]
             set y_high [expr {$cy1 - 0.08 + $shift_y}]
             horizontal m2 $y_high $xc [expr {$xc + 0.8}]
             drop $row_index $source $xc $y_low
             drop $row_index $drain [expr {$xc + 0.8}] $y_high
-            set x [expr {$xc + 1.1}]
             lappend nets $source $drain
+            set x [expr {$xc + 1.1}]
             continue
         }
 
         # source and drain columns
-        set fingers [dict get $info fingers]
         set pitch [expr {($cx1 - $cx0 - 0.16) / $fingers}]
         set y_via [expr {$cy1 + $shift_y + 0.4}]
         for {set k 0} {$k <= $fingers} {incr k} {
             set xk [expr {$cx0 + 0.08 + $k * $pitch + $shift_x}]
             set net [expr {$k % 2 == 0 ? $drain : $source}]
-            rect m1 [expr {$xk - 0.13}] [expr {$cy1 + $shift_y - 0.1}] \
-                [expr {$xk + 0.13}] $y_via
-            rect m1 [expr {$xk - 0.15}] [expr {$y_via - 0.15}] \
-                [expr {$xk + 0.15}] [expr {$y_via + 0.15}]
+            rect m1 [expr {$xk - 0.13}] [expr {$cy1 + $shift_y - 0.1}] [expr {$xk + 0.13}] $y_via
+            rect m1 [expr {$xk - 0.15}] [expr {$y_via - 0.15}] [expr {$xk + 0.15}] \
+                [expr {$y_via + 0.15}]
             via 1 $xk $y_via
             drop $row_index $net $xk $y_via
             lappend nets $net
         }
 
-        # gate: down from the contact bar, then left of the part
-        lassign [dict get $info gates] gx0 gy0 gx1 gy1
+        # gate
+        lassign $gates gx0 gy0 gx1 gy1
         set gx0 [expr {$gx0 + $shift_x}]
         set y_gate [expr {($gy0 + $gy1) / 2 + $shift_y}]
         set y_leave [expr {$y_gate - 0.4}]
@@ -305,106 +318,113 @@ foreach row $rows {
     }
     set row_end [expr {$x + 0.6}]
 
-    # body ties: one strip under the row
+    # body ties
     set y_tap [snap [expr {$lowest - 0.6}]]
     set x_tap [expr {$x_start + 0.5}]
-    set body [expr {$kind eq "nmos" ? "VSS" : "VDD"}]
-    if {$kind eq "pmos"} {
+    if {$row_kind eq "pmos"} {
+        set body VDD
         rect nwell [expr {$x_tap - 0.6}] [expr {$y_tap - 0.5}] [expr {$row_end + 0.6}] $highest
-        rect nsd [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] $row_end [expr {$y_tap + 0.15}]
-        rect nsc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$row_end - 0.07}] \
-            [expr {$y_tap + 0.08}]
+        set tap nsd
     } else {
-        rect psd [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] $row_end [expr {$y_tap + 0.15}]
-        rect psc [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] [expr {$row_end - 0.07}] \
-            [expr {$y_tap + 0.08}]
+        set body VSS
+        set tap psd
     }
+    rect $tap [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] $row_end [expr {$y_tap + 0.15}]
+    rect [expr {$tap eq "nsd" ? "nsc" : "psc"}] [expr {$x_tap - 0.08}] [expr {$y_tap - 0.08}] \
+        [expr {$row_end - 0.07}] [expr {$y_tap + 0.08}]
     rect m1 [expr {$x_tap - 0.15}] [expr {$y_tap - 0.15}] [expr {$row_end - 0.02}] \
         [expr {$y_tap + 0.15}]
     via 1 $x_tap $y_tap
     drop $row_index $body $x_tap $y_tap
     lappend nets $body
 
-    dict set row_nets $row_index [lsort -unique $nets]
+    set nets [lsort -unique $nets]
+    dict set row_nets $row_index $nets
     dict set channel_tops $row_index [expr {$y_tap - 0.8}]
-    set row_right [expr {max($row_right, $row_end)}]
-    set cursor_y [expr {$y_tap - 0.8 - [llength [lsort -unique $nets]] * $track_pitch - 1.0}]
+    set cursor_y [expr {$y_tap - 0.8 - [llength $nets] * $track_pitch - 1.0}]
     incr row_index
 }
 
 # CAPACITOR ARRAY
-# Units sit in a 5 x 6 grid, the core in the middle. Each unit hands its top
-# plate (through TopVia1) and its bottom plate to the metal4 lines in the gap
-# on its left; the lines run down to a metal3 bus under the array. A dummy's
-# top plate is tied to its own bottom plate, and the ring is tied to VSS.
+# Units sit in a 5 x 6 grid with the core in the middle. Each core unit hands
+# its top plate (through TopVia1) and its bottom plate to the metal4 lines in
+# the gap on its left, and the lines run down to a metal3 bus under the array.
+# In a gap, VSS lines part the two sides' top plates from each other and from
+# the bottom plates. A dummy's top plate is tied to its own bottom plate, and
+# the ring is tied to VSS, so that LVS drops the dummies as shorted.
 box values 0um 800um 0um 800um
 magic::gencell sg13g2::cap_cmim CUNIT w $cap_size l $cap_size
 set unit_cell [instance list celldef CUNIT]
 select cell CUNIT
 delete
 load int1
+
+# lines of each gap, from its right side leftwards
+set gap_lines {}
+for {set c 1} {$c <= 4} {incr c} {
+    set tops {}
+    set bottoms {}
+    foreach core_row $cap_core {
+        lassign [dict get $cap_nets [lindex $core_row [expr {$c - 1}]]] top bottom
+        lappend tops $top
+        lappend bottoms $bottom
+    }
+    set tops_p {}
+    set tops_n {}
+    foreach net [lsort -unique $tops] {
+        if {$net in $positive_tops} {lappend tops_p $net} else {lappend tops_n $net}
+    }
+    dict set gap_lines $c [concat $tops_p VSS $tops_n VSS/shield [lsort -unique $bottoms]]
+}
+set most_lines [tcl::mathfunc::max {*}[lmap {c lines} $gap_lines {llength $lines}]]
+
+# A gap holds its lines, a TopVia1 pad and 0.6 um of metal5 space at each side.
 set unit [expr {$cap_size + 1.2}]
+set unit_gap [expr {1.75 + ($most_lines - 1) * $line_pitch + 0.8}]
 set array_left [expr {$x_start + 2.0}]
 set unit_step_x [expr {$unit + $unit_gap}]
 set unit_step_y [expr {$unit + $unit_row_gap}]
 
-proc unit_origin {r c} {
-    global array_left array_bottom unit_step_x unit_step_y
-    return [list [expr {$array_left + $c * $unit_step_x}] \
-        [expr {$array_bottom + (4 - $r) * $unit_step_y}]]
-}
-
-set cap_group_nets {}
-foreach {group top bottom} $cap_groups {dict set cap_group_nets $group [list $top $bottom]}
-
 set line_x {}
 set line_top {}
-for {set c 1} {$c <= 4} {incr c} {
-    set tops {}
-    set bottoms {}
-    for {set r 1} {$r <= 3} {incr r} {
-        lassign [dict get $cap_group_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] \
-            top bottom
-        lappend tops $top
-        lappend bottoms $bottom
-    }
-    lassign [unit_origin 0 $c] ux
+dict for {c lines} $gap_lines {
     set k 0
-    foreach net [concat [lsort -unique $tops] VSS [lsort -unique $bottoms]] {
-        dict set line_x $c $net [expr {$ux - 1.75 - $k * $riser_pitch}]
+    foreach line $lines {
+        dict set line_x $c $line [expr {$array_left + $c * $unit_step_x - 1.75 - $k * $line_pitch}]
         incr k
     }
 }
 
-proc line_reach {c net y} {
+proc line_reach {c line y} {
     global line_top
-    if {![dict exists $line_top $c $net] || [dict get $line_top $c $net] < $y} {
-        dict set line_top $c $net $y
+    if {![dict exists $line_top $c $line] || [dict get $line_top $c $line] < $y} {
+        dict set line_top $c $line $y
     }
 }
 
 for {set r 0} {$r <= 4} {incr r} {
     for {set c 0} {$c <= 5} {incr c} {
-        lassign [unit_origin $r $c] ux uy
+        set ux [expr {$array_left + $c * $unit_step_x}]
+        set uy [expr {$array_bottom + (4 - $r) * $unit_step_y}]
         box values ${ux}um ${uy}um ${ux}um ${uy}um
         getcell $unit_cell
         set y_top [expr {$uy + 12.0}]
         set y_bottom [expr {$uy + 5.0}]
-        set dummy [expr {$r == 0 || $r == 4 || $c == 0 || $c == 5}]
 
         # top plate out through TopVia1
         rect m6 [expr {$ux - 1.54}] [expr {$y_top - 0.82}] [expr {$ux + 1.4}] \
             [expr {$y_top + 0.82}]
         via 5 [expr {$ux - 0.91}] $y_top
-        if {$dummy} {
+
+        # dummy ring
+        if {$r == 0 || $r == 4 || $c == 0 || $c == 5} {
             rect m5 [expr {$ux - 1.22}] [expr {$y_top - 0.3}] [expr {$ux + 0.05}] \
                 [expr {$y_top + 0.3}]
             if {($r == 0 || $r == 4) && $c > 0} {
                 rect m5 [expr {$ux - $unit_gap - 0.05}] [expr {$uy + 7.5}] \
                     [expr {$ux + 0.05}] [expr {$uy + 8.5}]
                 if {$c <= 4} {
-                    set x_vss [dict get $line_x $c VSS]
-                    via 4 $x_vss [expr {$uy + 8.0}]
+                    via 4 [dict get $line_x $c VSS] [expr {$uy + 8.0}]
                     line_reach $c VSS [expr {$uy + 8.0}]
                 }
             }
@@ -414,8 +434,8 @@ for {set r 0} {$r <= 4} {incr r} {
             }
             continue
         }
-        lassign [dict get $cap_group_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] \
-            top bottom
+
+        lassign [dict get $cap_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] top bottom
         set x_top [dict get $line_x $c $top]
         horizontal m5 $y_top $x_top [expr {$ux - 0.91}] 0.25
         via 4 $x_top $y_top
@@ -431,30 +451,9 @@ for {set r 0} {$r <= 4} {incr r} {
 }
 
 # CHANNELS AND RISERS
-# Track order keeps the summing nodes away from the outputs.
-set rank {SUMP 0 SUMN 1 TPP 2 TPN 3 VCMI 4 P2E 5 P1E 6 VSS 10 P1 11 P1B 12 P2P 13
-    P2PB 14 P2N 15 P2NB 16 VINP 17 VINN 18 VREFP 19 VREFN 20 BPP 21 BPN 22 VDD 30
-    OUTP 90 OUTN 91}
-proc by_rank {a b} {
-    global rank
-    set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 50}]
-    set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 50}]
-    if {$ra != $rb} {return [expr {$ra - $rb}]}
-    return [string compare $a $b]
-}
-
+# Channel -1 is the bus under the array. A net found in more than one channel
+# gets a metal4 riser left of the rows, which its tracks reach.
 set track_y {}
-set track_span {}
-proc reach {channel net x} {
-    global track_span
-    if {[dict exists $track_span $channel $net]} {
-        lassign [dict get $track_span $channel $net] x0 x1
-        dict set track_span $channel $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    } else {
-        dict set track_span $channel $net [list $x $x]
-    }
-}
-
 set k 0
 foreach net $bus_nets {
     dict set track_y -1 $net [expr {$bus_top - 0.15 - $k * $track_pitch}]
@@ -476,10 +475,12 @@ foreach entry $drops {
     reach $row $net $x
 }
 
-dict for {c nets} $line_x {
-    dict for {net x} $nets {
+dict for {c lines} $line_x {
+    dict set line_top $c VSS/shield [tcl::mathfunc::max {*}[dict values [dict get $line_top $c]]]
+    dict for {line x} $lines {
+        set net [lindex [split $line /] 0]
         set y_track [dict get $track_y -1 $net]
-        vertical m4 $x [dict get $line_top $c $net] $y_track
+        vertical m4 $x [dict get $line_top $c $line] $y_track
         via 3 $x $y_track
         reach -1 $net $x
     }
@@ -489,14 +490,11 @@ set channels_of {}
 dict for {channel nets} $track_y {
     dict for {net y} $nets {dict lappend channels_of $net $channel}
 }
-set risers {}
-foreach net [lsort -command by_rank [dict keys $channels_of]] {
-    if {[llength [dict get $channels_of $net]] > 1} {lappend risers $net}
-}
 set riser_x {}
 set k 0
-foreach net $risers {
-    set x [expr {$x_start - 1.0 - $k * $riser_pitch}]
+foreach net [lsort -command by_rank [dict keys $channels_of]] {
+    if {[llength [dict get $channels_of $net]] < 2} continue
+    set x [expr {$x_start - 1.0 - $k * $line_pitch}]
     dict set riser_x $net $x
     set ys {}
     foreach channel [dict get $channels_of $net] {
@@ -516,19 +514,17 @@ dict for {channel nets} $track_span {
 }
 
 # PORTS
-set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN SUMP SUMN P1 P1B P1E P2E P2P P2PB P2N P2NB
-    IB VCMO VDD VSS}
+# On the top end of a riser, or else on the left end of the net's one track
 set index 1
 foreach net $ports {
+    set channels [dict get $channels_of $net]
     if {[dict exists $riser_x $net]} {
         set x [dict get $riser_x $net]
-        set y [tcl::mathfunc::max {*}[lmap channel [dict get $channels_of $net] \
-            {dict get $track_y $channel $net}]]
+        set y [tcl::mathfunc::max {*}[lmap channel $channels {dict get $track_y $channel $net}]]
         set layer m4
     } else {
-        set channel [lindex [dict get $channels_of $net] 0]
-        set x [lindex [dict get $track_span $channel $net] 0]
-        set y [dict get $track_y $channel $net]
+        set x [lindex [dict get $track_span $channels $net] 0]
+        set y [dict get $track_y $channels $net]
         set layer m3
     }
     box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
@@ -538,6 +534,7 @@ foreach net $ports {
     incr index
 }
 
+# OUTPUT
 draw_vias
 select top cell
 puts "int1: [box values]"

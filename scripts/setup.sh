@@ -9,12 +9,16 @@ fi
 python3 -m pip install --quiet --disable-pip-version-check numpy
 
 missing=0
-for tool in xschem ngspice iverilog vvp tclsh signoff; do
+for tool in xschem ngspice iverilog vvp tclsh magic klayout signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not installed"
         missing=1
     fi
 done
+if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db, klayout.lay' 2>/dev/null; then
+    echo "setup: ${PYTHON_EXE:-python3} has no klayout module"
+    missing=1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ]; then
     echo "setup: the IHP SG13G2 kit is not under ${PDK_ROOT:-/opt/pdk}"
     missing=1

@@ -164,7 +164,7 @@ proc place {part fx fy x y} {
     select clear
 }
 
-# Every terminal runs down on metal2 to its net's track in a channel.
+# terminals bound for a channel
 set drops {}
 
 proc drop {channel net x y} {
@@ -194,9 +194,8 @@ drc off
 load int1
 
 # DEVICE GENERATION
-# Each part is drawn by the kit's generator away from the others, then
-# measured in its own cell: outline, source/drain contacts, gate contacts.
-# An identical cell placed on top of another is refused, hence the spread.
+# Parts are drawn apart and measured in their own cells, because Magic refuses
+# an identical cell placed on top of another.
 set parts {}
 set spare_x 0
 foreach line [split $device_table "\n"] {
@@ -231,10 +230,9 @@ foreach line [split $device_table "\n"] {
 }
 
 # DEVICE ROWS
-# A row stands on the bottom of its source/drain contacts. Each contact column
-# rises on metal1 to a via1 above the part, and gates leave on metal1 under
-# the part to a via1 at its left. From there every terminal runs down on
-# metal2 to the metal3 track of its net in the channel under the row.
+# Contact columns rise to a via1 above the part and gates leave to a via1 at
+# its left. Every terminal then runs down on metal2 to its net's metal3 track
+# in the channel under the row.
 set array_bottom 0.0
 set bus_nets {SUMP TPP BPP OUTP VSS OUTN BPN TPN SUMN}
 set bus_top [expr {$array_bottom - 1.0}]
@@ -346,12 +344,10 @@ foreach row $rows {
 }
 
 # CAPACITOR ARRAY
-# Units sit in a 5 x 6 grid with the core in the middle. Each core unit hands
-# its top plate (through TopVia1) and its bottom plate to the metal4 lines in
-# the gap on its left, and the lines run down to a metal3 bus under the array.
-# In a gap, VSS lines part the two sides' top plates from each other and from
-# the bottom plates. A dummy's top plate is tied to its own bottom plate, and
-# the ring is tied to VSS, so that LVS drops the dummies as shorted.
+# A core unit hands both plates to metal4 lines in the gap on its left, which
+# run down to a metal3 bus under the array. VSS lines part the two sides' top
+# plates from each other and from the bottom plates. Dummies have both plates
+# on VSS, so that LVS drops them as shorted.
 box values 0um 800um 0um 800um
 magic::gencell sg13g2::cap_cmim CUNIT w $cap_size l $cap_size
 set unit_cell [instance list celldef CUNIT]
@@ -451,8 +447,8 @@ for {set r 0} {$r <= 4} {incr r} {
 }
 
 # CHANNELS AND RISERS
-# Channel -1 is the bus under the array. A net found in more than one channel
-# gets a metal4 riser left of the rows, which its tracks reach.
+# Channel -1 is the bus under the array. A net in more than one channel gets a
+# metal4 riser left of the rows.
 set track_y {}
 set k 0
 foreach net $bus_nets {
@@ -514,7 +510,7 @@ dict for {channel nets} $track_span {
 }
 
 # PORTS
-# On the top end of a riser, or else on the left end of the net's one track
+# top of the riser, or the net's one track
 set index 1
 foreach net $ports {
     set channels [dict get $channels_of $net]

@@ -24,26 +24,26 @@ set device_table {
     MLEGN    pmos  2      2    1  1  vbn           IB          VDD
     MLEGC    pmos  1      2    1  1  vbnc          IB          VDD
     MDN      nmos  3      8    1  1  vbn           vbn         VSS
-    MDNC     nmos  0.45   8    1  1  vbnc          vbnc        VSS
+    MDNC     nmos  0.3    8    1  1  vbnc          vbnc        VSS
     MLEGP    nmos  1.5    8    1  1  vbpc          vbn         VSS
     MDPC     pmos  0.5    4    1  1  vbpc          vbpc        VDD
     MINP     pmos  48     1    8  2  foldn         SUMN        tail      # halves for ABBA
     MINN     pmos  48     1    8  2  foldp         SUMP        tail      # halves for ABBA
-    MTOPP    pmos  48     1    24 1  topp          cmfb        VDD
-    MTOPN    pmos  48     1    24 1  topn          cmfb        VDD
-    MCASPP   pmos  64     1    8  1  OUTP          vbpc        topp
-    MCASPN   pmos  64     1    8  1  OUTN          vbpc        topn
-    MCASNP   nmos  72     3    12 1  OUTP          vbnc        foldp
-    MCASNN   nmos  72     3    12 1  OUTN          vbnc        foldn
+    MTOPP    pmos  12     1    6  1  topp          cmfb        VDD
+    MTOPN    pmos  12     1    6  1  topn          cmfb        VDD
+    MCASPP   pmos  16     1    2  1  OUTP          vbpc        topp
+    MCASPN   pmos  16     1    2  1  OUTN          vbpc        topn
+    MCASNP   nmos  36     3    6  1  OUTP          vbnc        foldp
+    MCASNN   nmos  36     3    6  1  OUTN          vbnc        foldn
     MSINKP   nmos  33     8    11 1  foldp         vbn         VSS
     MSINKN   nmos  33     8    11 1  foldn         vbn         VSS
     MRTAIL   pmos  4      2    2  1  replica_tail  IB          VDD
     MRINP    pmos  8.7    1    2  1  replica_fold  SUMN        replica_tail
     MRINN    pmos  8.7    1    2  1  replica_fold  SUMP        replica_tail
     MRSINK   nmos  12     8    4  1  replica_fold  vbn         VSS
-    MRCAS    nmos  26.2   3    4  1  cmfb          vbnc        replica_fold
-    MDTOP    pmos  17.44  1    8  1  replica_top   cmfb        VDD
-    MDTOPC   pmos  23.2   1    4  1  cmfb          vbpc        replica_top
+    MRCAS    nmos  13.1   3    2  1  cmfb          vbnc        replica_fold
+    MDTOP    pmos  4.36   1    2  1  replica_top   cmfb        VDD
+    MDTOPC   pmos  5.8    1    1  1  cmfb          vbpc        replica_top
     MDMIR    pmos  1      1    1  1  cm_mirror     cm_mirror   VDD
     MMIR     pmos  1      1    1  1  cmfb          cm_mirror   VDD
     MCMPS    nmos  0.3    6    1  1  cm_mirror     sensep      cmp_sense

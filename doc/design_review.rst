@@ -119,10 +119,10 @@ needs is not built yet (it then stands in ``signoff/pending``).
 Review of the first circuit
 ---------------------------
 
-The first circuit was reviewed in the same way, with runs of copies of its decks.
-These rows are the findings that this tree acts on so far; the others (gain at
-swing, charge injection of the reference gates, the faults of the next work) stand
-with the corners and the drawn core.
+The first circuit was reviewed in the same way, with runs of copies of its decks,
+and a second review read the plan for the corners and the drawn core against the
+sign-off rules before that work began. Rows 12 to 22 are their findings; rows 23
+to 25 come from the crossed-corner runs.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +155,100 @@ with the corners and the drawn core.
      - Wall time of ``make uc1`` (6.3 minutes) and of two CI runs (25.3 and 29.6
        minutes, 184.5 and 217.6 core-minutes) in the README
      - run (record budget missed)
+   * - 14
+     - ``ota1_dc`` reads 36.4 dB at ±0.343 V a side at ss, 1.14 V, 125 C (56.9 dB
+       at rest), where the plan expected 40 to 46 dB, so integrator 1's leak
+       changes by 20 dB over its swing.
+     - major
+     - Four resizings were tried (design notes, "Gain of 36 dB at the edge of
+       the swing"). Those that reach 39.6 to 40.2 dB slow ``int1_step`` at ss,
+       -40 C from 0.077 % to 0.098 % and 0.110 %, and the settling row binds,
+       so the stack keeps its sizes. ``ota1_dc`` prints the gain against output
+       (``av_db_p100`` to ``av_db_p750`` and ``av_db_m*``) at every corner.
+     - ``ota1_dc`` at every corner; the model's own table
+     - run (gain at swing unchanged)
+   * - 15
+     - The reference gates' charge injection lifts the floating bottom plate by
+       80 mV when they open (PMOS twice the NMOS width).
+     - minor
+     - None. The top plate is open by then, and ``int1_gain`` reads 0.4992 at tt,
+       a 0.16 % gain error that the OTA's finite gain alone explains
+       (1/(A beta) = 0.2 % at 56.9 dB), so no injection error shows.
+     - ``int1_gain`` at every corner and sample
+     - accepted
+   * - 16
+     - VCMI comes from four rppd of 749 kΩ, 5.8 mm of 0.5 µm poly.
+     - minor
+     - None yet. The bias block is not drawn.
+     - Area when the bias is drawn
+     - open
+   * - 17
+     - The drawn int1's schematic held 16 cparasitic wire loads, which signoff's
+       LVS refuses, so int1 could never match.
+     - blocking
+     - Wire loads left ota, int1_sc and int2_sc. Integrator 2 keeps its
+       estimates in spice/integrator.spice; int1 has spice/int1.spice, of kit
+       devices only, and takes its wiring from the extraction.
+     - LVS of ``signoff/int1.toml``
+     - run
+   * - 18
+     - A gain table over ±0.4 V misses integrator 1's 0.685 V peak at -6 dBFS,
+       and nine more values printed as gain_db would each be judged by the 50 dB
+       row.
+     - major
+     - ``ota1_dc`` prints its table from 0.1 to 0.75 V under ``av_db_*``; the
+       model bench tabulates each integrator itself.
+     - ``ota1_dc``; the model
+     - run (table), pending (model)
+   * - 19
+     - At 8 minutes a record, the records that the locked rows force cost about
+       175 core-minutes, over 30 minutes on 8 cores and near 120 on 2.
+     - major
+     - 5 minutes a record at every corner; configurations side by side in
+       ``.ci/run``; the block fault aimed at the DC row ``ota1_gain``.
+     - CPU figures in the README
+     - see row 13
+   * - 20
+     - core_ota_gain's bench may hold only int1, yet its OTA needs a bias
+       current, VCMI and VCMO; listing the bias cell would fail for want of its
+       layout.
+     - major
+     - ``int1_dc`` includes the bias schematic as bench circuitry on a supply of
+       its own, not listed in ``signoff/int1.toml``.
+     - ``signoff run signoff/int1.toml``
+     - run
+   * - 21
+     - The controller's bench was to be fed by the model's stream, which a
+       command bench cannot read.
+     - major
+     - The controller's bench makes its own streams of known count.
+     - Controller bench
+     - pending (controller bench)
+   * - 22
+     - Command benches do not drop a deck's own copy of a listed cell, and
+       ngspice keeps a subcircuit's first definition.
+     - major
+     - int1 has a SPICE file of its own that no bench includes.
+     - ``signoff/emmsd.toml`` lists int1 with its layout
+     - run
+   * - 23
+     - No locked corner crosses ss with 1.32 V and -40 C, ff with 1.14 V and
+       125 C, or a process with the opposite passives.
+     - minor
+     - Ten crossed cases in ``corners/crossed.toml``, outside ``signoff/``.
+     - ``make crossed``, doc/results/crossed.txt
+     - run
+   * - 24
+     - ``int1_step`` let its 20 ns print step cap the time step, so it read
+       0.031 % at ss, -40 C where a 1 ns maximum step gives 0.077 %.
+     - major
+     - A 1 ns maximum step in ``int1_step``.
+     - ``int1_settling`` at every corner
+     - run
+   * - 25
+     - The OTA gain at ±0.343 V a side is 34.1 dB at ss, 1.14 V, 125 C with bcs
+       passives and 34.6 dB at ff, 1.14 V, 125 C, under the locked worst.
+     - minor
+     - The model must take its gain table at the worst case.
+     - ``make crossed``; the model
+     - pending (model)

@@ -61,16 +61,17 @@ set device_table {
 }
 
 # ROWS, TOP TO BOTTOM
-# The input pair's halves sit ABBA about their common centre.
+# The input pair's halves sit ABBA about their common centre. The sense
+# resistors sit with the output cascodes and the sense pairs with their
+# tails, so that no CMFB node runs the height of the block.
 set rows {
-    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCMPS MCMPR MCMNR MCMNS
-        RSENSEN}
+    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN}
     {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MRTAIL MRINP MINP.1 MINN.1 MINN.2 MINP.2 MRINN MTAIL
         MREF}
     {pmos MLEGN MLEGC MDPC MTOPP MCASPP MDTOPC MDTOP MDMIR MMIR MCASPN MTOPN}
-    {nmos MCASNP MRCAS MDN MDNC MLEGP MCASNN}
+    {nmos RSENSEP MCASNP MRCAS MDN MDNC MLEGP MCASNN RSENSEN}
     {nmos MSINKP MRSINK}
-    {nmos MSINKN MCMPT1 MCMPT2 MCMNT1 MCMNT2}
+    {nmos MSINKN MCMPT1 MCMPS MCMPR MCMPT2 MCMNT2 MCMNR MCMNS MCMNT1}
     {nmos MCMPD MCMND}
 }
 
@@ -91,16 +92,19 @@ set cap_size 15.76              ;# 375 fF unit, as in int1_sc
 set positive_tops {SUMP TPP}
 
 # PITCHES
-set track_pitch 0.7             ;# metal3 tracks in a channel
-set line_pitch 0.6              ;# metal4 risers and array lines
+set track_pitch 1.0             ;# metal3 tracks in a channel
+set line_pitch 1.0              ;# metal4 risers and array lines
 set device_gap 1.0              ;# diffusion to diffusion in a row
 set unit_row_gap 1.0            ;# metal5 plates of stacked units
 
-# Tracks and risers go in this order, which keeps the two summing nodes apart
-# and both away from the outputs. Nets not named sit at 50.
-set rank {SUMP 0 TPP 1 VCMI 2 P2E 3 P1E 4 VSS 5 P1 11 P1B 12 P2P 13 P2PB 14 P2N 15
-    P2NB 16 VINP 17 VINN 18 VREFP 19 VREFN 20 BPP 21 BPN 22 VDD 30 TPN 39 SUMN 40
-    OUTP 90 OUTN 91}
+# Tracks go in this order, which keeps the two summing nodes apart, both away
+# from the outputs, and VDD between the outputs. Nets not named sit at 50.
+set rank {SUMP 0 TPP 1 VCMI 2 P2E 3 P1E 4 VSS 5 BPP 6 VINP 7 VREFP 8 P1 11 P1B 12
+    P2P 13 P2PB 14 P2N 15 P2NB 16 BPN 20 VINN 21 VREFN 22 IB 30 TPN 39 SUMN 40
+    OUTP 90 VDD 92 OUTN 94}
+
+# Nets whose risers keep a free line between them and any other of the set.
+set quiet {OUTP OUTN SUMP SUMN TPP TPN BPP BPN}
 
 set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN SUMP SUMN P1 P1B P1E P2E P2P P2PB P2N P2NB
     IB VCMO VDD VSS}
@@ -370,7 +374,12 @@ for {set c 1} {$c <= 4} {incr c} {
     foreach net [lsort -unique $tops] {
         if {$net in $positive_tops} {lappend tops_p $net} else {lappend tops_n $net}
     }
-    dict set gap_lines $c [concat $tops_p VSS $tops_n VSS/shield [lsort -unique $bottoms]]
+    set bottom_lines {}
+    foreach net [lsort -unique $bottoms] {
+        if {[llength $bottom_lines]} {lappend bottom_lines VSS/$net}
+        lappend bottom_lines $net
+    }
+    dict set gap_lines $c [concat $tops_p VSS $tops_n VSS/shield $bottom_lines]
 }
 set most_lines [tcl::mathfunc::max {*}[lmap {c lines} $gap_lines {llength $lines}]]
 
@@ -471,14 +480,17 @@ foreach entry $drops {
     reach $row $net $x
 }
 
+set taken {}
 dict for {c lines} $line_x {
-    dict set line_top $c VSS/shield [tcl::mathfunc::max {*}[dict values [dict get $line_top $c]]]
+    set highest [tcl::mathfunc::max {*}[dict values [dict get $line_top $c]]]
     dict for {line x} $lines {
         set net [lindex [split $line /] 0]
+        if {[string match VSS/* $line]} {dict set line_top $c $line $highest}
         set y_track [dict get $track_y -1 $net]
         vertical m4 $x [dict get $line_top $c $line] $y_track
         via 3 $x $y_track
         reach -1 $net $x
+        lappend taken [list $x $y_track [dict get $line_top $c $line] $net]
     }
 }
 
@@ -486,26 +498,59 @@ set channels_of {}
 dict for {channel nets} $track_y {
     dict for {net y} $nets {dict lappend channels_of $net $channel}
 }
-set riser_x {}
-set k 0
+
+# RISERS
+# Each riser stands where it adds the least track to its channels, on a free
+# line. Quiet nets go first and keep a spare line from each other.
+proc riser_cost {net x} {
+    set cost 0.0
+    foreach channel [dict get $::channels_of $net] {
+        lassign [dict get $::track_span $channel $net] x0 x1
+        set cost [expr {$cost + max(0.0, $x0 - $x) + max(0.0, $x - $x1)}]
+    }
+    return $cost
+}
+
+proc riser_free {net x y0 y1} {
+    foreach entry $::taken {
+        lassign $entry xo yo0 yo1 other
+        if {$yo1 < $y0 - 1.0 || $yo0 > $y1 + 1.0} continue
+        set gap [expr {$net in $::quiet && $other in $::quiet ? 2 : 1}]
+        if {abs($x - $xo) < $gap * $::line_pitch - 0.01} {return 0}
+    }
+    return 1
+}
+
+set riser_nets {}
 foreach net [lsort -command by_rank [dict keys $channels_of]] {
     if {[llength [dict get $channels_of $net]] < 2} continue
-    set x [expr {$x_start - 1.0 - $k * $line_pitch}]
+    if {$net in $quiet} {set riser_nets [linsert $riser_nets 0 $net]} else {lappend riser_nets $net}
+}
+set riser_x {}
+foreach net $riser_nets {
+    set ys [lmap channel [dict get $channels_of $net] {dict get $track_y $channel $net}]
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    set best {}
+    for {set x [expr {$x_start - 20.0}]} {$x < 200.0} {set x [expr {$x + $line_pitch / 2}]} {
+        if {![riser_free $net $x $y0 $y1]} continue
+        set cost [riser_cost $net $x]
+        if {$best eq {} || $cost < [lindex $best 1]} {set best [list $x $cost]}
+    }
+    set x [snap [lindex $best 0]]
     dict set riser_x $net $x
-    set ys {}
+    lappend taken [list $x $y0 $y1 $net]
     foreach channel [dict get $channels_of $net] {
-        set y [dict get $track_y $channel $net]
-        lappend ys $y
-        via 3 $x $y
+        via 3 $x [dict get $track_y $channel $net]
         reach $channel $net $x
     }
-    vertical m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    incr k
+    vertical m4 $x $y0 $y1
 }
 
 dict for {channel nets} $track_span {
     dict for {net span} $nets {
-        horizontal m3 [dict get $track_y $channel $net] {*}$span
+        lassign $span x0 x1
+        horizontal m3 [dict get $track_y $channel $net] $x0 [expr {max($x1, $x0 + 0.3)}]
     }
 }
 

@@ -93,7 +93,9 @@ set positive_tops {SUMP TPP}
 
 # PITCHES
 set track_pitch 1.0             ;# metal3 tracks in a channel
-set line_pitch 1.0              ;# metal4 risers and array lines
+set line_pitch 1.0              ;# metal4 risers
+set gap_pitch 1.6               ;# metal4 lines between array columns
+set bus_pitch 1.4               ;# metal3 bus under the array
 set device_gap 1.0              ;# diffusion to diffusion in a row
 set unit_row_gap 1.0            ;# metal5 plates of stacked units
 
@@ -241,7 +243,7 @@ set array_bottom 0.0
 set bus_nets {SUMP TPP BPP OUTP VSS OUTN BPN TPN SUMN}
 set bus_top [expr {$array_bottom - 1.0}]
 set x_start 0.0
-set cursor_y [expr {$bus_top - [llength $bus_nets] * $track_pitch - 1.0}]
+set cursor_y [expr {$bus_top - [llength $bus_nets] * $bus_pitch - 1.0}]
 set row_nets {}
 set channel_tops {}
 set row_index 0
@@ -385,7 +387,7 @@ set most_lines [tcl::mathfunc::max {*}[lmap {c lines} $gap_lines {llength $lines
 
 # A gap holds its lines, a TopVia1 pad and 0.6 um of metal5 space at each side.
 set unit [expr {$cap_size + 1.2}]
-set unit_gap [expr {1.75 + ($most_lines - 1) * $line_pitch + 0.8}]
+set unit_gap [expr {1.75 + ($most_lines - 1) * $gap_pitch + 0.8}]
 set array_left [expr {$x_start + 2.0}]
 set unit_step_x [expr {$unit + $unit_gap}]
 set unit_step_y [expr {$unit + $unit_row_gap}]
@@ -395,7 +397,7 @@ set line_top {}
 dict for {c lines} $gap_lines {
     set k 0
     foreach line $lines {
-        dict set line_x $c $line [expr {$array_left + $c * $unit_step_x - 1.75 - $k * $line_pitch}]
+        dict set line_x $c $line [expr {$array_left + $c * $unit_step_x - 1.75 - $k * $gap_pitch}]
         incr k
     }
 }
@@ -461,7 +463,7 @@ for {set r 0} {$r <= 4} {incr r} {
 set track_y {}
 set k 0
 foreach net $bus_nets {
-    dict set track_y -1 $net [expr {$bus_top - 0.15 - $k * $track_pitch}]
+    dict set track_y -1 $net [expr {$bus_top - 0.15 - $k * $bus_pitch}]
     incr k
 }
 dict for {row nets} $row_nets {

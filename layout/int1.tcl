@@ -118,7 +118,8 @@ proc snap {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -350,10 +351,11 @@ foreach row $rows {
 }
 
 # CAPACITOR ARRAY
-# A core unit hands both plates to metal4 lines in the gap on its left, which
-# run down to a metal3 bus under the array. VSS lines part the two sides' top
-# plates from each other and from the bottom plates. Dummies have both plates
-# on VSS, so that LVS drops them as shorted.
+# Core columns 1 and 2 share the lines of the gap between them, as do columns 3
+# and 4; the other gaps are bare. The lines run down to a metal3 bus under the
+# array. Units left of a gap leave it higher than units right of it, so that
+# their metal5 stubs never meet. Dummies have both plates on VSS, so that LVS
+# drops them as shorted.
 box values 0um 800um 0um 800um
 magic::gencell sg13g2::cap_cmim CUNIT w $cap_size l $cap_size
 set unit_cell [instance list celldef CUNIT]
@@ -361,76 +363,92 @@ select cell CUNIT
 delete
 load int1
 
-# lines of each gap, from its right side leftwards
+# lines of each routing gap, left to right
+set line_order {OUTP VSS/OUTP BPP VSS/BPP SUMP TPP VSS TPN SUMN VSS/BPN BPN VSS/OUTN OUTN}
 set gap_lines {}
-for {set c 1} {$c <= 4} {incr c} {
-    set tops {}
-    set bottoms {}
+foreach {gap columns} {2 {1 2} 4 {3 4}} {
+    set nets {}
     foreach core_row $cap_core {
-        lassign [dict get $cap_nets [lindex $core_row [expr {$c - 1}]]] top bottom
-        lappend tops $top
-        lappend bottoms $bottom
+        foreach c $columns {
+            lappend nets {*}[dict get $cap_nets [lindex $core_row [expr {$c - 1}]]]
+        }
     }
-    set tops_p {}
-    set tops_n {}
-    foreach net [lsort -unique $tops] {
-        if {$net in $positive_tops} {lappend tops_p $net} else {lappend tops_n $net}
+    set lines {}
+    foreach line $line_order {
+        if {[lindex [split $line /] end] in $nets || $line eq "VSS"} {lappend lines $line}
     }
-    set bottom_lines {}
-    foreach net [lsort -unique $bottoms] {
-        if {[llength $bottom_lines]} {lappend bottom_lines VSS/$net}
-        lappend bottom_lines $net
-    }
-    dict set gap_lines $c [concat $tops_p VSS $tops_n VSS/shield $bottom_lines]
+    dict set gap_lines $gap $lines
 }
-set most_lines [tcl::mathfunc::max {*}[lmap {c lines} $gap_lines {llength $lines}]]
+set most_lines [tcl::mathfunc::max {*}[lmap {gap lines} $gap_lines {llength $lines}]]
 
-# A gap holds its lines, a TopVia1 pad and 0.6 um of metal5 space at each side.
+# A routing gap holds its lines, with room for a TopVia1 pad and 0.6 um of
+# metal5 space at each side.
 set unit [expr {$cap_size + 1.2}]
-set unit_gap [expr {1.75 + ($most_lines - 1) * $gap_pitch + 0.8}]
-set array_left [expr {$x_start + 2.0}]
-set unit_step_x [expr {$unit + $unit_gap}]
+set route_gap [expr {3.5 + ($most_lines - 1) * $gap_pitch}]
 set unit_step_y [expr {$unit + $unit_row_gap}]
+set column_x {}
+set x [expr {$x_start + 2.0}]
+for {set c 0} {$c <= 5} {incr c} {
+    if {$c > 0} {
+        set x [expr {$x + $unit + ([dict exists $gap_lines $c] ? $route_gap : $unit_row_gap)}]
+    }
+    dict set column_x $c $x
+}
 
 set line_x {}
 set line_top {}
-dict for {c lines} $gap_lines {
+dict for {gap lines} $gap_lines {
     set k 0
     foreach line $lines {
-        dict set line_x $c $line [expr {$array_left + $c * $unit_step_x - 1.75 - $k * $gap_pitch}]
+        dict set line_x $gap $line [expr {[dict get $column_x $gap] - $route_gap + 1.75 + \
+            $k * $gap_pitch}]
         incr k
     }
 }
 
-proc line_reach {c line y} {
+proc line_reach {gap line y} {
     global line_top
-    if {![dict exists $line_top $c $line] || [dict get $line_top $c $line] < $y} {
-        dict set line_top $c $line $y
+    if {![dict exists $line_top $gap $line] || [dict get $line_top $gap $line] < $y} {
+        dict set line_top $gap $line $y
     }
 }
 
 for {set r 0} {$r <= 4} {incr r} {
     for {set c 0} {$c <= 5} {incr c} {
-        set ux [expr {$array_left + $c * $unit_step_x}]
+        set ux [dict get $column_x $c]
         set uy [expr {$array_bottom + (4 - $r) * $unit_step_y}]
         box values ${ux}um ${uy}um ${ux}um ${uy}um
         getcell $unit_cell
-        set y_top [expr {$uy + 12.0}]
-        set y_bottom [expr {$uy + 5.0}]
+
+        # side of exit
+        if {$c % 2} {
+            set edge [expr {$ux + $unit}]
+            set out 1
+            set gap [expr {$c + 1}]
+            set y_top [expr {$uy + 12.0}]
+            set y_bottom [expr {$uy + 5.0}]
+        } else {
+            set edge $ux
+            set out -1
+            set gap $c
+            set y_top [expr {$uy + 10.0}]
+            set y_bottom [expr {$uy + 3.0}]
+        }
 
         # top plate out through TopVia1
-        rect m6 [expr {$ux - 1.54}] [expr {$y_top - 0.82}] [expr {$ux + 1.4}] \
+        set x_via [expr {$edge + $out * 0.91}]
+        rect m6 [expr {$edge + $out * 1.54}] [expr {$y_top - 0.82}] [expr {$edge - $out * 1.4}] \
             [expr {$y_top + 0.82}]
-        via 5 [expr {$ux - 0.91}] $y_top
+        via 5 $x_via $y_top
 
         # dummy ring
         if {$r == 0 || $r == 4 || $c == 0 || $c == 5} {
-            rect m5 [expr {$ux - 1.22}] [expr {$y_top - 0.3}] [expr {$ux + 0.05}] \
+            rect m5 [expr {$edge + $out * 1.22}] [expr {$y_top - 0.3}] [expr {$edge - $out * 0.05}] \
                 [expr {$y_top + 0.3}]
             if {($r == 0 || $r == 4) && $c > 0} {
-                rect m5 [expr {$ux - $unit_gap - 0.05}] [expr {$uy + 7.5}] \
-                    [expr {$ux + 0.05}] [expr {$uy + 8.5}]
-                if {$c <= 4} {
+                rect m5 [expr {[dict get $column_x [expr {$c - 1}]] + $unit - 0.05}] \
+                    [expr {$uy + 7.5}] [expr {$ux + 0.05}] [expr {$uy + 8.5}]
+                if {[dict exists $gap_lines $c]} {
                     via 4 [dict get $line_x $c VSS] [expr {$uy + 8.0}]
                     line_reach $c VSS [expr {$uy + 8.0}]
                 }
@@ -443,17 +461,17 @@ for {set r 0} {$r <= 4} {incr r} {
         }
 
         lassign [dict get $cap_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] top bottom
-        set x_top [dict get $line_x $c $top]
-        horizontal m5 $y_top $x_top [expr {$ux - 0.91}] 0.25
+        set x_top [dict get $line_x $gap $top]
+        horizontal m5 $y_top $x_top $x_via 0.25
         via 4 $x_top $y_top
-        line_reach $c $top $y_top
+        line_reach $gap $top $y_top
 
         # bottom plate
-        set x_bottom [dict get $line_x $c $bottom]
-        rect m5 [expr {$x_bottom - 0.2}] [expr {$y_bottom - 0.25}] [expr {$ux + 0.05}] \
-            [expr {$y_bottom + 0.25}]
+        set x_bottom [dict get $line_x $gap $bottom]
+        rect m5 [expr {$x_bottom + $out * 0.2}] [expr {$y_bottom - 0.25}] \
+            [expr {$edge - $out * 0.05}] [expr {$y_bottom + 0.25}]
         via 4 $x_bottom $y_bottom
-        line_reach $c $bottom $y_bottom
+        line_reach $gap $bottom $y_bottom
     }
 }
 

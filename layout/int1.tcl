@@ -65,11 +65,10 @@ set device_table {
 # resistors sit with the output cascodes and the sense pairs with their
 # tails, so that no CMFB node runs the height of the block.
 set rows {
-    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN}
-    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MRTAIL MRINP MINP.1 MINN.1 MINN.2 MINP.2 MRINN MTAIL
-        MREF}
-    {pmos MLEGN MLEGC MDPC MTOPP MCASPP MDTOPC MDTOP MDMIR MMIR MCASPN MTOPN}
-    {nmos RSENSEP MCASNP MRCAS MDN MDNC MLEGP MCASNN RSENSEN}
+    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCASNP MCASNN RSENSEN}
+    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MTOPP MCASPP MCASPN MTOPN MREF MTAIL MRTAIL MRINP
+        MINP.1 MINN.1 MINN.2 MINP.2 MRINN MDTOPC MDTOP MDMIR MMIR MLEGN MLEGC MDPC}
+    {nmos MRCAS MDN MDNC MLEGP}
     {nmos MSINKP MRSINK}
     {nmos MSINKN MCMPT1 MCMPS MCMPR MCMPT2 MCMNT2 MCMNR MCMNS MCMNT1}
     {nmos MCMPD MCMND}
@@ -99,11 +98,12 @@ set bus_pitch 1.4               ;# metal3 bus under the array
 set device_gap 1.0              ;# diffusion to diffusion in a row
 set unit_row_gap 1.0            ;# metal5 plates of stacked units
 
-# Tracks go in this order, which keeps the two summing nodes apart, both away
-# from the outputs, and VDD between the outputs. Nets not named sit at 50.
-set rank {SUMP 0 TPP 1 VCMI 2 P2E 3 P1E 4 VSS 5 BPP 6 VINP 7 VREFP 8 P1 11 P1B 12
-    P2P 13 P2PB 14 P2N 15 P2NB 16 BPN 20 VINN 21 VREFN 22 IB 30 TPN 39 SUMN 40
-    OUTP 90 VDD 92 OUTN 94}
+# Tracks go in this order from the row down. The outputs, summing nodes and
+# top plates sit nearest their row for short metal2 drops, with a supply
+# between the outputs. Nets not named sit at 50.
+set rank {OUTP 0 VSS 1 VDD 2 OUTN 3 SUMP 4 TPP 5 VCMI 6 TPN 7 SUMN 8 P2E 9 P1E 10 BPP 11
+    VINP 12 VREFP 13 P1 14 P1B 15 P2P 16 P2PB 17 P2N 18 P2NB 19 BPN 20 VINN 21 VREFN 22
+    IB 30}
 
 # Nets whose risers keep a free line between them and any other of the set.
 set quiet {OUTP OUTN SUMP SUMN TPP TPN BPP BPN}
@@ -241,7 +241,7 @@ foreach line [split $device_table "\n"] {
 # its left. Every terminal then runs down on metal2 to its net's metal3 track
 # in the channel under the row.
 set array_bottom 0.0
-set bus_nets {SUMP TPP BPP OUTP VSS OUTN BPN TPN SUMN}
+set bus_nets {TPP SUMP OUTP BPP VSS BPN OUTN SUMN TPN}
 set bus_top [expr {$array_bottom - 1.0}]
 set x_start 0.0
 set cursor_y [expr {$bus_top - [llength $bus_nets] * $bus_pitch - 1.0}]
@@ -364,7 +364,7 @@ delete
 load int1
 
 # lines of each routing gap, left to right
-set line_order {OUTP VSS/OUTP BPP VSS/BPP SUMP TPP VSS TPN SUMN VSS/BPN BPN VSS/OUTN OUTN}
+set line_order {BPP VSS/BPP OUTP SUMP TPP VSS TPN SUMN OUTN VSS/BPN BPN}
 set gap_lines {}
 foreach {gap columns} {2 {1 2} 4 {3 4}} {
     set nets {}

@@ -364,7 +364,7 @@ delete
 load int1
 
 # lines of each routing gap, left to right
-set line_order {BPP VSS/BPP OUTP SUMP TPP VSS TPN SUMN OUTN VSS/BPN BPN}
+set line_order {OUTP SUMP TPP BPP VSS BPN TPN SUMN OUTN}
 set gap_lines {}
 foreach {gap columns} {2 {1 2} 4 {3 4}} {
     set nets {}

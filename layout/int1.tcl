@@ -88,7 +88,6 @@ set cap_core {
     {D B A C}
 }
 set cap_size 15.76              ;# 375 fF unit, as in int1_sc
-set positive_tops {SUMP TPP}
 
 # PITCHES
 set track_pitch 1.0             ;# metal3 tracks in a channel
@@ -375,7 +374,7 @@ foreach {gap columns} {2 {1 2} 4 {3 4}} {
     }
     set lines {}
     foreach line $line_order {
-        if {[lindex [split $line /] end] in $nets || $line eq "VSS"} {lappend lines $line}
+        if {$line in $nets || $line eq "VSS"} {lappend lines $line}
     }
     dict set gap_lines $gap $lines
 }
@@ -443,8 +442,8 @@ for {set r 0} {$r <= 4} {incr r} {
 
         # dummy ring
         if {$r == 0 || $r == 4 || $c == 0 || $c == 5} {
-            rect m5 [expr {$edge + $out * 1.22}] [expr {$y_top - 0.3}] [expr {$edge - $out * 0.05}] \
-                [expr {$y_top + 0.3}]
+            rect m5 [expr {$edge + $out * 1.22}] [expr {$y_top - 0.3}] \
+                [expr {$edge - $out * 0.05}] [expr {$y_top + 0.3}]
             if {($r == 0 || $r == 4) && $c > 0} {
                 rect m5 [expr {[dict get $column_x [expr {$c - 1}]] + $unit - 0.05}] \
                     [expr {$uy + 7.5}] [expr {$ux + 0.05}] [expr {$uy + 8.5}]
@@ -477,7 +476,7 @@ for {set r 0} {$r <= 4} {incr r} {
 
 # CHANNELS AND RISERS
 # Channel -1 is the bus under the array. A net in more than one channel gets a
-# metal4 riser left of the rows.
+# metal4 riser, placed below.
 set track_y {}
 set k 0
 foreach net $bus_nets {
@@ -501,16 +500,13 @@ foreach entry $drops {
 }
 
 set taken {}
-dict for {c lines} $line_x {
-    set highest [tcl::mathfunc::max {*}[dict values [dict get $line_top $c]]]
-    dict for {line x} $lines {
-        set net [lindex [split $line /] 0]
-        if {[string match VSS/* $line]} {dict set line_top $c $line $highest}
+dict for {gap lines} $line_x {
+    dict for {net x} $lines {
         set y_track [dict get $track_y -1 $net]
-        vertical m4 $x [dict get $line_top $c $line] $y_track
+        vertical m4 $x [dict get $line_top $gap $net] $y_track
         via 3 $x $y_track
         reach -1 $net $x
-        lappend taken [list $x $y_track [dict get $line_top $c $line] $net]
+        lappend taken [list $x $y_track [dict get $line_top $gap $net] $net]
     }
 }
 
@@ -552,7 +548,8 @@ foreach net $riser_nets {
     set y0 [tcl::mathfunc::min {*}$ys]
     set y1 [tcl::mathfunc::max {*}$ys]
     set best {}
-    for {set x [expr {$x_start - 20.0}]} {$x < 200.0} {set x [expr {$x + $line_pitch / 2}]} {
+    for {set x [expr {$x_start - 20.0}]} {$x < $x_start + 200.0} \
+        {set x [expr {$x + $line_pitch / 2}]} {
         if {![riser_free $net $x $y0 $y1]} continue
         set cost [riser_cost $net $x]
         if {$best eq {} || $cost < [lindex $best 1]} {set best [list $x $cost]}

@@ -61,16 +61,16 @@ set device_table {
 }
 
 # ROWS, TOP TO BOTTOM
-# The input pair's halves sit ABBA about their common centre.
+# The input pair's halves sit ABBA about their common centre. The sense
+# resistors sit with the output cascodes and the sense pairs with their
+# tails, so that no CMFB node runs the height of the block.
 set rows {
-    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCMPS MCMPR MCMNR MCMNS
-        RSENSEN}
-    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MRTAIL MRINP MINP.1 MINN.1 MINN.2 MINP.2 MRINN MTAIL
-        MREF}
-    {pmos MLEGN MLEGC MDPC MTOPP MCASPP MDTOPC MDTOP MDMIR MMIR MCASPN MTOPN}
-    {nmos MCASNP MRCAS MDN MDNC MLEGP MCASNN}
+    {nmos MSNP MRNP1 MRNP2 MTP1 MTP2 MTN2 MTN1 MRNN2 MRNN1 MSNN RSENSEP MCASNP MCASNN RSENSEN}
+    {pmos MSPP MRPP1 MRPP2 MRPN2 MRPN1 MSPN MTOPP MCASPP MCASPN MTOPN MREF MTAIL MRTAIL MRINP
+        MINP.1 MINN.1 MINN.2 MINP.2 MRINN MDTOPC MDTOP MDMIR MMIR MLEGN MLEGC MDPC}
+    {nmos MRCAS MDN MDNC MLEGP}
     {nmos MSINKP MRSINK}
-    {nmos MSINKN MCMPT1 MCMPT2 MCMNT1 MCMNT2}
+    {nmos MSINKN MCMPT1 MCMPS MCMPR MCMPT2 MCMNT2 MCMNR MCMNS MCMNT1}
     {nmos MCMPD MCMND}
 }
 
@@ -88,19 +88,24 @@ set cap_core {
     {D B A C}
 }
 set cap_size 15.76              ;# 375 fF unit, as in int1_sc
-set positive_tops {SUMP TPP}
 
 # PITCHES
-set track_pitch 0.7             ;# metal3 tracks in a channel
-set line_pitch 0.6              ;# metal4 risers and array lines
+set track_pitch 1.0             ;# metal3 tracks in a channel
+set line_pitch 1.0              ;# metal4 risers
+set gap_pitch 1.6               ;# metal4 lines between array columns
+set bus_pitch 1.4               ;# metal3 bus under the array
 set device_gap 1.0              ;# diffusion to diffusion in a row
 set unit_row_gap 1.0            ;# metal5 plates of stacked units
 
-# Tracks and risers go in this order, which keeps the two summing nodes apart
-# and both away from the outputs. Nets not named sit at 50.
-set rank {SUMP 0 TPP 1 VCMI 2 P2E 3 P1E 4 VSS 5 P1 11 P1B 12 P2P 13 P2PB 14 P2N 15
-    P2NB 16 VINP 17 VINN 18 VREFP 19 VREFN 20 BPP 21 BPN 22 VDD 30 TPN 39 SUMN 40
-    OUTP 90 OUTN 91}
+# Tracks go in this order from the row down. The outputs, summing nodes and
+# top plates sit nearest their row for short metal2 drops, with a supply
+# between the outputs. Nets not named sit at 50.
+set rank {OUTP 0 VSS 1 VDD 2 OUTN 3 SUMP 4 TPP 5 VCMI 6 TPN 7 SUMN 8 P2E 9 P1E 10 BPP 11
+    VINP 12 VREFP 13 P1 14 P1B 15 P2P 16 P2PB 17 P2N 18 P2NB 19 BPN 20 VINN 21 VREFN 22
+    IB 30}
+
+# Nets whose risers keep a free line between them and any other of the set.
+set quiet {OUTP OUTN SUMP SUMN TPP TPN BPP BPN}
 
 set ports {VINP VINN VREFP VREFN VCMI OUTP OUTN SUMP SUMN P1 P1B P1E P2E P2P P2PB P2N P2NB
     IB VCMO VDD VSS}
@@ -112,7 +117,8 @@ proc snap {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [snap [expr {min($x0, $x1)}]]um [snap [expr {min($y0, $y1)}]]um \
+        [snap [expr {max($x0, $x1)}]]um [snap [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -234,10 +240,10 @@ foreach line [split $device_table "\n"] {
 # its left. Every terminal then runs down on metal2 to its net's metal3 track
 # in the channel under the row.
 set array_bottom 0.0
-set bus_nets {SUMP TPP BPP OUTP VSS OUTN BPN TPN SUMN}
+set bus_nets {TPP SUMP OUTP BPP VSS BPN OUTN SUMN TPN}
 set bus_top [expr {$array_bottom - 1.0}]
 set x_start 0.0
-set cursor_y [expr {$bus_top - [llength $bus_nets] * $track_pitch - 1.0}]
+set cursor_y [expr {$bus_top - [llength $bus_nets] * $bus_pitch - 1.0}]
 set row_nets {}
 set channel_tops {}
 set row_index 0
@@ -344,10 +350,11 @@ foreach row $rows {
 }
 
 # CAPACITOR ARRAY
-# A core unit hands both plates to metal4 lines in the gap on its left, which
-# run down to a metal3 bus under the array. VSS lines part the two sides' top
-# plates from each other and from the bottom plates. Dummies have both plates
-# on VSS, so that LVS drops them as shorted.
+# Core columns 1 and 2 share the lines of the gap between them, as do columns 3
+# and 4; the other gaps are bare. The lines run down to a metal3 bus under the
+# array. Units left of a gap leave it higher than units right of it, so that
+# their metal5 stubs never meet. Dummies have both plates on VSS, so that LVS
+# drops them as shorted.
 box values 0um 800um 0um 800um
 magic::gencell sg13g2::cap_cmim CUNIT w $cap_size l $cap_size
 set unit_cell [instance list celldef CUNIT]
@@ -355,71 +362,92 @@ select cell CUNIT
 delete
 load int1
 
-# lines of each gap, from its right side leftwards
+# lines of each routing gap, left to right
+set line_order {OUTP SUMP TPP BPP VSS BPN TPN SUMN OUTN}
 set gap_lines {}
-for {set c 1} {$c <= 4} {incr c} {
-    set tops {}
-    set bottoms {}
+foreach {gap columns} {2 {1 2} 4 {3 4}} {
+    set nets {}
     foreach core_row $cap_core {
-        lassign [dict get $cap_nets [lindex $core_row [expr {$c - 1}]]] top bottom
-        lappend tops $top
-        lappend bottoms $bottom
+        foreach c $columns {
+            lappend nets {*}[dict get $cap_nets [lindex $core_row [expr {$c - 1}]]]
+        }
     }
-    set tops_p {}
-    set tops_n {}
-    foreach net [lsort -unique $tops] {
-        if {$net in $positive_tops} {lappend tops_p $net} else {lappend tops_n $net}
+    set lines {}
+    foreach line $line_order {
+        if {$line in $nets || $line eq "VSS"} {lappend lines $line}
     }
-    dict set gap_lines $c [concat $tops_p VSS $tops_n VSS/shield [lsort -unique $bottoms]]
+    dict set gap_lines $gap $lines
 }
-set most_lines [tcl::mathfunc::max {*}[lmap {c lines} $gap_lines {llength $lines}]]
+set most_lines [tcl::mathfunc::max {*}[lmap {gap lines} $gap_lines {llength $lines}]]
 
-# A gap holds its lines, a TopVia1 pad and 0.6 um of metal5 space at each side.
+# A routing gap holds its lines, with room for a TopVia1 pad and 0.6 um of
+# metal5 space at each side.
 set unit [expr {$cap_size + 1.2}]
-set unit_gap [expr {1.75 + ($most_lines - 1) * $line_pitch + 0.8}]
-set array_left [expr {$x_start + 2.0}]
-set unit_step_x [expr {$unit + $unit_gap}]
+set route_gap [expr {3.5 + ($most_lines - 1) * $gap_pitch}]
 set unit_step_y [expr {$unit + $unit_row_gap}]
+set column_x {}
+set x [expr {$x_start + 2.0}]
+for {set c 0} {$c <= 5} {incr c} {
+    if {$c > 0} {
+        set x [expr {$x + $unit + ([dict exists $gap_lines $c] ? $route_gap : $unit_row_gap)}]
+    }
+    dict set column_x $c $x
+}
 
 set line_x {}
 set line_top {}
-dict for {c lines} $gap_lines {
+dict for {gap lines} $gap_lines {
     set k 0
     foreach line $lines {
-        dict set line_x $c $line [expr {$array_left + $c * $unit_step_x - 1.75 - $k * $line_pitch}]
+        dict set line_x $gap $line [expr {[dict get $column_x $gap] - $route_gap + 1.75 + \
+            $k * $gap_pitch}]
         incr k
     }
 }
 
-proc line_reach {c line y} {
+proc line_reach {gap line y} {
     global line_top
-    if {![dict exists $line_top $c $line] || [dict get $line_top $c $line] < $y} {
-        dict set line_top $c $line $y
+    if {![dict exists $line_top $gap $line] || [dict get $line_top $gap $line] < $y} {
+        dict set line_top $gap $line $y
     }
 }
 
 for {set r 0} {$r <= 4} {incr r} {
     for {set c 0} {$c <= 5} {incr c} {
-        set ux [expr {$array_left + $c * $unit_step_x}]
+        set ux [dict get $column_x $c]
         set uy [expr {$array_bottom + (4 - $r) * $unit_step_y}]
         box values ${ux}um ${uy}um ${ux}um ${uy}um
         getcell $unit_cell
-        set y_top [expr {$uy + 12.0}]
-        set y_bottom [expr {$uy + 5.0}]
+
+        # side of exit
+        if {$c % 2} {
+            set edge [expr {$ux + $unit}]
+            set out 1
+            set gap [expr {$c + 1}]
+            set y_top [expr {$uy + 12.0}]
+            set y_bottom [expr {$uy + 5.0}]
+        } else {
+            set edge $ux
+            set out -1
+            set gap $c
+            set y_top [expr {$uy + 10.0}]
+            set y_bottom [expr {$uy + 3.0}]
+        }
 
         # top plate out through TopVia1
-        rect m6 [expr {$ux - 1.54}] [expr {$y_top - 0.82}] [expr {$ux + 1.4}] \
+        set x_via [expr {$edge + $out * 0.91}]
+        rect m6 [expr {$edge + $out * 1.54}] [expr {$y_top - 0.82}] [expr {$edge - $out * 1.4}] \
             [expr {$y_top + 0.82}]
-        via 5 [expr {$ux - 0.91}] $y_top
+        via 5 $x_via $y_top
 
         # dummy ring
         if {$r == 0 || $r == 4 || $c == 0 || $c == 5} {
-            rect m5 [expr {$ux - 1.22}] [expr {$y_top - 0.3}] [expr {$ux + 0.05}] \
-                [expr {$y_top + 0.3}]
+            rect m5 [expr {$edge + $out * 1.22}] [expr {$y_top - 0.3}] \
+                [expr {$edge - $out * 0.05}] [expr {$y_top + 0.3}]
             if {($r == 0 || $r == 4) && $c > 0} {
-                rect m5 [expr {$ux - $unit_gap - 0.05}] [expr {$uy + 7.5}] \
-                    [expr {$ux + 0.05}] [expr {$uy + 8.5}]
-                if {$c <= 4} {
+                rect m5 [expr {[dict get $column_x [expr {$c - 1}]] + $unit - 0.05}] \
+                    [expr {$uy + 7.5}] [expr {$ux + 0.05}] [expr {$uy + 8.5}]
+                if {[dict exists $gap_lines $c]} {
                     via 4 [dict get $line_x $c VSS] [expr {$uy + 8.0}]
                     line_reach $c VSS [expr {$uy + 8.0}]
                 }
@@ -432,27 +460,27 @@ for {set r 0} {$r <= 4} {incr r} {
         }
 
         lassign [dict get $cap_nets [lindex $cap_core [expr {$r - 1}] [expr {$c - 1}]]] top bottom
-        set x_top [dict get $line_x $c $top]
-        horizontal m5 $y_top $x_top [expr {$ux - 0.91}] 0.25
+        set x_top [dict get $line_x $gap $top]
+        horizontal m5 $y_top $x_top $x_via 0.25
         via 4 $x_top $y_top
-        line_reach $c $top $y_top
+        line_reach $gap $top $y_top
 
         # bottom plate
-        set x_bottom [dict get $line_x $c $bottom]
-        rect m5 [expr {$x_bottom - 0.2}] [expr {$y_bottom - 0.25}] [expr {$ux + 0.05}] \
-            [expr {$y_bottom + 0.25}]
+        set x_bottom [dict get $line_x $gap $bottom]
+        rect m5 [expr {$x_bottom + $out * 0.2}] [expr {$y_bottom - 0.25}] \
+            [expr {$edge - $out * 0.05}] [expr {$y_bottom + 0.25}]
         via 4 $x_bottom $y_bottom
-        line_reach $c $bottom $y_bottom
+        line_reach $gap $bottom $y_bottom
     }
 }
 
 # CHANNELS AND RISERS
 # Channel -1 is the bus under the array. A net in more than one channel gets a
-# metal4 riser left of the rows.
+# metal4 riser, placed below.
 set track_y {}
 set k 0
 foreach net $bus_nets {
-    dict set track_y -1 $net [expr {$bus_top - 0.15 - $k * $track_pitch}]
+    dict set track_y -1 $net [expr {$bus_top - 0.15 - $k * $bus_pitch}]
     incr k
 }
 dict for {row nets} $row_nets {
@@ -471,14 +499,14 @@ foreach entry $drops {
     reach $row $net $x
 }
 
-dict for {c lines} $line_x {
-    dict set line_top $c VSS/shield [tcl::mathfunc::max {*}[dict values [dict get $line_top $c]]]
-    dict for {line x} $lines {
-        set net [lindex [split $line /] 0]
+set taken {}
+dict for {gap lines} $line_x {
+    dict for {net x} $lines {
         set y_track [dict get $track_y -1 $net]
-        vertical m4 $x [dict get $line_top $c $line] $y_track
+        vertical m4 $x [dict get $line_top $gap $net] $y_track
         via 3 $x $y_track
         reach -1 $net $x
+        lappend taken [list $x $y_track [dict get $line_top $gap $net] $net]
     }
 }
 
@@ -486,26 +514,60 @@ set channels_of {}
 dict for {channel nets} $track_y {
     dict for {net y} $nets {dict lappend channels_of $net $channel}
 }
-set riser_x {}
-set k 0
+
+# RISERS
+# Each riser stands where it adds the least track to its channels, on a free
+# line. Quiet nets go first and keep a spare line from each other.
+proc riser_cost {net x} {
+    set cost 0.0
+    foreach channel [dict get $::channels_of $net] {
+        lassign [dict get $::track_span $channel $net] x0 x1
+        set cost [expr {$cost + max(0.0, $x0 - $x) + max(0.0, $x - $x1)}]
+    }
+    return $cost
+}
+
+proc riser_free {net x y0 y1} {
+    foreach entry $::taken {
+        lassign $entry xo yo0 yo1 other
+        if {$yo1 < $y0 - 1.0 || $yo0 > $y1 + 1.0} continue
+        set gap [expr {$net in $::quiet && $other in $::quiet ? 2 : 1}]
+        if {abs($x - $xo) < $gap * $::line_pitch - 0.01} {return 0}
+    }
+    return 1
+}
+
+set riser_nets {}
 foreach net [lsort -command by_rank [dict keys $channels_of]] {
     if {[llength [dict get $channels_of $net]] < 2} continue
-    set x [expr {$x_start - 1.0 - $k * $line_pitch}]
+    if {$net in $quiet} {set riser_nets [linsert $riser_nets 0 $net]} else {lappend riser_nets $net}
+}
+set riser_x {}
+foreach net $riser_nets {
+    set ys [lmap channel [dict get $channels_of $net] {dict get $track_y $channel $net}]
+    set y0 [tcl::mathfunc::min {*}$ys]
+    set y1 [tcl::mathfunc::max {*}$ys]
+    set best {}
+    for {set x [expr {$x_start - 20.0}]} {$x < $x_start + 200.0} \
+        {set x [expr {$x + $line_pitch / 2}]} {
+        if {![riser_free $net $x $y0 $y1]} continue
+        set cost [riser_cost $net $x]
+        if {$best eq {} || $cost < [lindex $best 1]} {set best [list $x $cost]}
+    }
+    set x [snap [lindex $best 0]]
     dict set riser_x $net $x
-    set ys {}
+    lappend taken [list $x $y0 $y1 $net]
     foreach channel [dict get $channels_of $net] {
-        set y [dict get $track_y $channel $net]
-        lappend ys $y
-        via 3 $x $y
+        via 3 $x [dict get $track_y $channel $net]
         reach $channel $net $x
     }
-    vertical m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    incr k
+    vertical m4 $x $y0 $y1
 }
 
 dict for {channel nets} $track_span {
     dict for {net span} $nets {
-        horizontal m3 [dict get $track_y $channel $net] {*}$span
+        lassign $span x0 x1
+        horizontal m3 [dict get $track_y $channel $net] $x0 [expr {max($x1, $x0 + 0.3)}]
     }
 }
 

@@ -41,11 +41,12 @@ set wr_singlescale
 set wr_vecnames
 
 * TOP-PLATE PARASITIC
+* The reactive part alone, because an open switch leaks at 125 C.
 ac lin 1 1meg 1meg
 let omega = 2*pi*1meg
-let cs_ff = 1e15*mag(i(vcs_sum))/omega/2
-let csum_on_ff = 1e15*mag(i(von_sum))/omega/2
-let csum_off_ff = 1e15*mag(i(voff_sum))/omega/2
+let cs_ff = 1e15*abs(imag(i(vcs_sum)))/omega/2
+let csum_on_ff = 1e15*abs(imag(i(von_sum)))/omega/2
+let csum_off_ff = 1e15*abs(imag(i(voff_sum)))/omega/2
 let cp_ff = csum_on_ff - csum_off_ff - cs_ff
 let share = cp_ff/cs_ff
 print cs_ff cp_ff share

@@ -132,12 +132,18 @@ C {lab_pin.sym} 620 670 0 1 {name=l79 lab=sink1}
 C {lab_pin.sym} 620 730 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 580 700 0 0 {name=l81 lab=nbias}
 C {lab_pin.sym} 620 700 0 1 {name=l82 lab=VSS}
-T {two MN1 units: 1 uA} 560 745 0 0 0.2 0.2 {}
+T {with MO1B and MO1C, 2.5 MN1 units: 1.25 uA} 560 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MO1B l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 670 0 1 {name=l83 lab=sink1}
 C {lab_pin.sym} 820 730 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 780 700 0 0 {name=l85 lab=nbias}
 C {lab_pin.sym} 820 700 0 1 {name=l86 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MO1C l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l200 lab=sink1}
+C {lab_pin.sym} 820 930 0 1 {name=l201 lab=VSS}
+C {lab_pin.sym} 780 900 0 0 {name=l202 lab=nbias}
+C {lab_pin.sym} 820 900 0 1 {name=l203 lab=VSS}
+T {half unit: integrator 1 slews out by 400 ns at ss, -40 C} 740 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=MK2 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l87 lab=IB2}
 C {lab_pin.sym} 1020 530 0 1 {name=l88 lab=sink2}

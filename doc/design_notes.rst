@@ -194,6 +194,18 @@ The supply ramp starts the core without the start-up circuit
    through the ramp and released at 12 µs. It falls to 8e-5 without the start-up
    device at -40 C (at 27 C and 125 C leakage starts the core anyway).
 
+Integrator 1 still slewing 400 ns into phase 2
+   *Symptom*: on int1's extracted netlist ``int1_step`` read 0.209 % at ss,
+   -40 C (row: 0.1 %), against 0.074 % on the schematic with no wiring.
+   *Cause*: at that corner the PTAT bias gives the OTA its least current, and
+   the output slews for about 250 ns after the summing node's kick at the
+   start of phase 2. The extracted cap_cmim units alone (2.2 fF top plate and
+   3.9 fF bottom plate to substrate, 1.5 fF between the plates) lift the
+   figure to 0.108 % with no wiring at all, so the layout cannot close it.
+   *Fix*: IB1 has a third, half-width output unit (MO1C), so integrator 1's OTA
+   runs 25 % more current. ``int1_step`` reads 0.025 % at ss, -40 C on the
+   extracted core. Integrator 2 keeps IB2.
+
 Comparator and clock generator
 ------------------------------
 
@@ -242,3 +254,57 @@ Early lead from the line drivers spread 2.8 times
    the early and late drivers are equal. Only their turn-off edges are slow, so
    the late lines turn on with the early ones. ``make overlap`` gives a lead of
    1.10 to 2.69 ns and a gap of 2.43 to 12.39 ns.
+
+Drawn core
+----------
+
+Settling of int1 on its extracted netlist
+   *Symptom*: 0.708 % at ss, -40 C in ``int1_step``, against 0.074 % on the
+   schematic, and a charge-transfer gain of 0.5053 at tt (row: 0.505 at most).
+   *Cause*: full-width metal3 tracks, every riser left of the rows and each
+   array gap brought down to a bus across the whole array, so OUTP and OUTN
+   coupled 44 fF and the bottom-plate lines ran beside the summing nodes
+   (Cs 14 fF high).
+   *Fix*: each track covers only its terminals and riser, the eight plate,
+   output and summing-node nets keep a free line from each other, the CMFB
+   pairs sit with their tails and the output cascodes in the switch row, and
+   two cap columns share one routing gap. Outputs carry 62 and 63 fF, summing
+   nodes 73 fF each, and the gain is 0.4995 to 0.5000. The settling that this
+   left (0.209 %) needed the bias change above.
+
+Metal3 minimum area
+   *Symptom*: KLayout M3.d, 7 shapes under 0.144 µm².
+   *Cause*: once tracks were cut to their terminals, a net whose one terminal
+   and riser shared an x got a via-sized track.
+   *Fix*: tracks are at least 0.3 µm long.
+
+Twelve capacitors found as four
+   *Symptom*: LVS "cap_cmim: 12 in the layout, 4 in the schematic".
+   *Cause*: rectangles drawn right to left kept reversed corners, and the
+   bottom-plate stub stopped 0.2 µm short of its via.
+   *Fix*: ``rect`` orders its corners, and the stub runs past its line.
+
+Gain pushed low by a shielded bottom plate
+   *Symptom*: gain 0.4973 at ff_hot.
+   *Cause*: with VSS between each bottom plate and its top plate, Cs gained
+   less wiring capacitance than Ci.
+   *Fix*: the bottom-plate line runs beside its top plate (about 3 fF more Cs).
+   A VSS line between the output and summing-node lines made settling worse
+   (0.210 to 0.220 %), because that coupling sits across Ci and raises the
+   feedback factor, so it was left out.
+
+Vias refused, parts missing and rppd not seen
+   *Symptom*: "Via1 width must be at least 0.2um", then 30 of 56 parts missing
+   ("Can't place a cell on an exact copy of itself"), then no resistor in LVS.
+   *Cause*: the kit's via procedures read the box in internal units; identical
+   parts generated at one spot are refused; Magic's GDS has no EXTBlock on rppd.
+   *Fix*: internal units around the vias, each part generated at its own spot
+   and then moved, and ``layout/extblock.py`` adds EXTBlock over each rppd.
+
+Wells and gate metal at the row ends
+   *Symptom*: DRC NW.b (3) and M1.b (4, at the 0.15 µm degeneration devices).
+   *Cause*: the row's n-well stopped below the taller parts' own wells, and
+   ``conn_gates`` on single-finger parts ran gate metal1 0.145 µm from the
+   contacts.
+   *Fix*: the row well reaches the highest part, and ``conn_gates`` is passed
+   to multi-finger parts only.

@@ -66,6 +66,8 @@ clean:
 	rm -rf build
 
 # RECORDED RUNS
+# The tree is read before the record is opened, which would mark it dirty.
+TREE = $(shell git describe --always --dirty)
 # Results are committed under doc/results with the command that made them.
 
 overlap: setup netlists
@@ -78,7 +80,7 @@ overlap: setup netlists
 # Eight seeded records of 64 cycles at each corner; every one must run through.
 robust: setup netlists
 	@mkdir -p doc/results
-	{ echo "# make robust: short uc1 records, schematic, tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
+	{ echo "# make robust: short uc1 records, schematic with integrator 1 extracted, tree $(TREE), $$(date -u +%Y-%m-%d)"; \
 	  tclsh scripts/robust.tcl; \
 	} 2>&1 | tee doc/results/robust.txt
 
@@ -97,7 +99,7 @@ crossed: setup netlists
 	@rm -rf build/crossed
 	@mkdir -p build/crossed doc/results
 	@$(MAKE) -s -j3 crossed-runs; times > build/crossed/cpu.txt
-	@{ echo "# make crossed: signoff sim $(CROSSED) BENCH --corner CASE --at temp=T --samples 0 -j 1, schematic, tree $$(git describe --always --dirty), $$(date -u +%Y-%m-%d)"; \
+	@{ echo "# make crossed: signoff sim $(CROSSED) BENCH --corner CASE --at temp=T --samples 0 -j 1, schematic with integrator 1 extracted, tree $(TREE), $$(date -u +%Y-%m-%d)"; \
 	  echo "# low 1.14 V, high 1.32 V, cold -40 C, hot 125 C; bcs or wcs passives as named, else those of the process's own corner"; \
 	  for case in $(CROSSED_CASES); do \
 	    echo; echo "## $$case"; \

@@ -31,6 +31,10 @@ xten test test_en_a vdig 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is in the
+* circuit, which doubles the time points at every clock edge. xtrtol keeps the
+* step control of the other modulator records.
+set xtrtol=7
 save v(vdd) v(dclk) v(dout) i(vdd) v(halfref) v(test) v(test_en_a) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(pass)
 tran 20n 300u uic

@@ -9,12 +9,7 @@
 * The tolerance of the block benches doubles the points at each clock edge,
 * and the count needs far less. KLU's pivoting carries the solver through the
 * gaps where both plates of a sampling capacitor float.
-* chgtol is the charge below which the step control stops scaling the error
-* it allows. The default of 10 fC covers every gate of the clock generator and
-* the comparator and held the steps near each clock edge to about 0.2 ns;
-* 50 fC doubles them. Integrator 1's capacitors hold hundreds of fC and keep
-* their relative bound.
-.options reltol=1e-3 chgtol=5e-14 klu
+.options reltol=1e-3 klu
 
 * SUPPLIES
 * The supplies ramp up from zero and every transient starts with uic, because

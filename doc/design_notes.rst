@@ -45,6 +45,25 @@ Settling figure followed the print step
    time constant of about 25 ns.
    *Fix*: a 1 ns maximum step in ``int1_step``, which doubles its run time.
 
+uc2 ran twice as long as uc1
+   *Symptom*: 350 time points a cycle in uc2 against 176 in uc1, from the
+   first cycle, before the controller counted anything.
+   *Cause*: ngspice drops trtol from 7 to 1 as soon as the circuit holds an
+   XSPICE device; a lone d_pulldown added to uc1 did the same.
+   *Fix*: ``set xtrtol=7`` in uc2 gives 181 points a cycle. At tt the count
+   read 129 against 128 and the supply 19.063 µA against 19.066 µA.
+
+A larger chgtol stopped uc2 at ff_hot
+   *Symptom*: with chgtol at 50 fC, which cut uc1's Newton iterations by a
+   third, the nominal uc2 record at ff_hot stopped with NaN 6 ns after a
+   falling CLK edge.
+   *Cause*: chgtol bounds the step's charge error absolutely, and the clock
+   generator's gates hold a few fC. The step across the rise of P2 grew from
+   170 to 450 ps, and the phase-2 delay chain switched within one step.
+   *Fix*: none yet. The fixture keeps the default chgtol, and one record still
+   takes about 6 minutes of one thread against 5. Keeping DELAY2B and DELAY2
+   inside the rails while ENABLE2 rises would let the larger chgtol in.
+
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock
    pin.

@@ -113,8 +113,10 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - major
      - The layout is attached to an assembled integrator 1 cell and its extracted
        netlist replaces integrator 1 in those benches.
-     - Drawn core and its analog configuration
-     - pending (drawn core)
+     - ``signoff/int1.toml`` (DRC, LVS, core_ota_gain on the extracted core);
+       int1's extracted netlist in every bench of ``signoff/emmsd.toml`` that
+       holds integrator 1; the model still to come
+     - run
 
 Review of the first circuit
 ---------------------------
@@ -151,10 +153,11 @@ to 25 come from the crossed-corner runs.
      - major
      - The clock generator cut from 86 transistors and four RC lines to 46
        transistors. A 100 ns print step saved 9 % more but broke the power-up,
-       so the benches keep 20 ns.
-     - Wall time of ``make uc1`` (6.3 minutes) and of two CI runs (25.3 and 29.6
-       minutes, 184.5 and 217.6 core-minutes) in the README
-     - run (record budget missed)
+       so the benches keep 20 ns. uc2 halved by ``set xtrtol=7`` (ngspice
+       tightens trtol whenever an XSPICE device is present). A 50 fC chgtol
+       cut a third more but stopped uc2 at ff_hot in the clock generator.
+     - Run times in the README; ``record_cpu`` in signoff/pending
+     - open (about 6 minutes a record)
    * - 14
      - ``ota1_dc`` reads 36.4 dB at ±0.343 V a side at ss, 1.14 V, 125 C (56.9 dB
        at rest), where the plan expected 40 to 46 dB, so integrator 1's leak

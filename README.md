@@ -114,7 +114,10 @@ list.
 | ngspice 45 | all benches, with the kit's PSP models through OSDI; the controller runs in d_cosim on Icarus |
 | xschem | leaf-cell entry and netlisting |
 | Icarus Verilog | the controller inside the uc2 bench |
-| tclsh, Python 3 with numpy | counting DOUT (`scripts/count_ones.tcl`), fitting the leaky integrator (`scripts/leaky_fit.py`) |
+| tclsh, Python 3 with numpy | counting DOUT (`scripts/count_ones.tcl`), fitting the leaky integrator (`scripts/leaky_fit.py`), tallying the recorded runs (`scripts/robust.tcl`, `scripts/crossed.tcl`) |
+| Magic | drawing integrator 1 (`layout/int1.tcl`) and, inside `signoff`, its extraction |
+| KLayout (Python module) | adding EXTBlock to Magic's rppd (`layout/extblock.py`) and the layout picture (`layout/plot.py`); inside `signoff`, the kit's DRC deck |
+| Netgen | LVS, inside `signoff` |
 
 ## Ports of emmsd
 
@@ -132,6 +135,31 @@ The controller `emmsd_ctrl` (rtl/emmsd_ctrl.sv) has the ports clk (DCLK), rst_n,
 tm, dout, win_lo[8:0], win_hi[8:0], test_en (to TEST), count[8:0], done and pass.
 It waits 32 cycles after test_en, counts ones over 256 cycles, and raises pass when
 win_lo <= count <= win_hi. Lowering tm returns it to idle at any time.
+
+## Drawn core
+
+Integrator 1 (its OTA, the 16 switches and the common-centroid array of 12
+cap_cmim units with a ring of 18 dummies) is drawn by `layout/int1.tcl` in Magic
+from a table of the schematic's sizes. `make layout` writes build/layout/int1.gds
+and `make layout-plot` redraws the picture below. The two input-pair devices are
+split in halves placed ABBA, and the Cs and Ci units of both sides are
+point-symmetric about the array's centre.
+
+![int1 layout](doc/int1_layout.png)
+
+| Figure | Value | Source and run |
+|---|---|---|
+| Size | 165.0 × 234.6 µm, 38,728 µm² | `signoff run signoff/int1.toml` |
+| DRC, LVS | clean; LVS matches spice/int1.spice | `signoff run signoff/int1.toml`, SIGNOFF PASS |
+| OTA DC gain in the core, phase-2 network closed | 56.9 dB worst (ss_cold, 125 C; at least 50) | extracted, `int1_dc` in the same run |
+| Wiring on the outputs and summing nodes | 62 and 63 fF on OUTP and OUTN, 73 fF on each summing node | extracted, Magic, capacitance only |
+| Cs and Cp at tt | 758.1 fF and 11.5 fF (Cp/Cs 0.0152) | extracted, `signoff sim ... int1_cap --corner tt --samples 0` |
+| Planted layout fault (a sense resistor shorted by its own head) | caught by LVS | `signoff run signoff/int1.toml`, faults |
+
+Its extracted netlist stands for integrator 1 in `ota1_dc`, `int1_step`,
+`int1_gain`, `int1_cap`, `uc1`, `uc2`, `offset` and `robust`. Integrator 2, the
+comparator, the clock generator, the bias and the test mux stay schematics with
+estimated wire loads.
 
 ## Simulation time
 
@@ -174,10 +202,12 @@ modulator's devices, and now has 46 transistors and no passives.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics of the leaf cells |
-| spice/ | hand-written SPICE of the integrators and the top level |
+| spice/ | hand-written SPICE of the integrators and the top level; int1.spice is the drawn core's schematic |
+| layout/ | the Magic script that draws integrator 1, and its GDS helpers |
+| corners/ | corner definitions of the crossed-corner runs, for `signoff sim` only |
 | rtl/ | the test controller |
 | benches/ | ngspice decks, their shared fixtures, the d_cosim wrapper |
 | scripts/ | measurement scripts and set-up |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, leaky-integrator parameters |
-| tests/ | tests of the measurement scripts; tests/cases holds inputs written here |
+| doc/ | design review, design notes, leaky-integrator parameters, the layout picture, recorded runs in doc/results |
+| tests/ | tests of the measurement scripts; tests/cases holds inputs written here, tests/faults the planted faults |

@@ -168,8 +168,9 @@ to 25 come from the crossed-corner runs.
        -40 C from 0.077 % to 0.098 % and 0.110 %, and the settling row binds,
        so the stack keeps its sizes. ``ota1_dc`` prints the gain against output
        (``av_db_p100`` to ``av_db_p750`` and ``av_db_m*``) at every corner.
-     - ``ota1_dc`` at every corner; the model's own table
-     - run (gain at swing unchanged)
+     - ``ota1_dc`` at every corner; the model's own table. On the extracted
+       core with integrator 1's 25 % higher bias it reads 34.5 dB at that corner.
+     - open (gain at swing not raised)
    * - 15
      - The reference gates' charge injection lifts the floating bottom plate by
        80 mV when they open (PMOS twice the NMOS width).

@@ -32,56 +32,59 @@ model of Morizio et al., "14-bit 2.2-MS/s Sigma-Delta ADC's", Section III
 
 ## Results
 
-Every figure below is from transistor-level schematics with estimated wire loads;
-nothing is drawn or extracted yet, and the real-number model is not built. The run
-that made each figure is named beside it.
+Integrator 1 is drawn, and its extracted netlist (capacitance only) stands for it
+in every bench that holds it; the other blocks are transistor-level schematics
+with estimated wire loads, and the real-number model is not built. The rows that
+the specification marks "(extracted)" are judged on that netlist, although
+signoff labels every row "met on the schematic" because the rest of each bench is
+schematic. The run that made each figure is named beside it.
 
-The table is `spec/table.md` of a whole `.ci/run` on a clean clone of this tree
-(`signoff run signoff/emmsd.toml`, schematic, mismatch where a row has samples).
-Every uc1, uc2 and offset record of that run completed, and a second whole run
-gave the same table.
+The table is `spec/table.md` of a whole `.ci/run` on a clean clone of this tree's
+last code commit (`signoff run signoff/emmsd.toml`, mismatch where a row has
+samples). Every uc1, uc2 and offset record of that run completed. The same run
+gave `SIGNOFF PASS` for `signoff/int1.toml`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 |  | dB |  |  |  | not measured |
-| integrator-1 OTA DC gain (extracted) | at least 50 | 56.919 | dB | ss_cold temp=125 | 56.919 | 64.604 | met on the schematic |
-| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.01446 | % | tt temp=-40 | 0.00088242 | 0.01446 | met on the schematic |
-| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49803 |  | ss_cold temp=125 sample 1 | 0.49803 | 0.49937 | met on the schematic |
+| integrator-1 OTA DC gain (extracted) | at least 50 | 57.1 | dB | ss_cold temp=125 | 57.1 | 64.603 | met on the schematic |
+| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.024869 | % | ss_cold temp=-40 | 0.0017414 | 0.024869 | met on the schematic |
+| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49898 |  | ss_cold temp=125 sample 4 | 0.49898 | 0.50048 | met on the schematic |
 | ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
-| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 129 |  | tt sample 2 | 128 | 129 | met on the schematic |
-| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 19.504 | uA | tt sample 2 | 18.265 | 19.504 | met on the schematic |
-| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
-| OTA differential loop phase margin in its integrator's feedback network, worst of both integrators | at least 60 | 67.745 | deg | ff_hot temp=125 | 67.745 | 73.503 | met on the schematic |
-| OTA common-mode feedback loop phase margin, worst of both integrators | at least 45 | 63.627 | deg | ff_hot temp=-40 | 63.627 | 82.362 | met on the schematic |
-| bias current 20 us after a 10 us supply ramp from 0 V, over its value when started by force | at least 0.95, at most 1.05 | 1 |  | ff_hot temp=125 | 1 | 1 | met on the schematic |
+| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 128 |  | tt sample 1 | 128 | 128 | met on the schematic |
+| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 21.439 | uA | tt sample 1 | 20.134 | 21.439 | met on the schematic |
+| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.59766 | met on the schematic |
+| OTA differential loop phase margin in its integrator's feedback network, worst of both integrators | at least 60 | 67.362 | deg | ff_hot temp=125 | 67.362 | 73.293 | met on the schematic |
+| OTA common-mode feedback loop phase margin, worst of both integrators | at least 45 | 63.002 | deg | ff_hot temp=-40 | 63.002 | 82.052 | met on the schematic |
+| bias current 20 us after a 10 us supply ramp from 0 V, over its value when started by force | at least 0.95, at most 1.05 | 1 |  | tt temp=125 | 1 | 1 | met on the schematic |
 | model ones density less the transistors', use case 1, absolute | at most 0.01 |  |  |  |  |  | not measured |
 | failed checks of the controller's self-checking testbench and reset test, an unknown output counting as one | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the controller in the kit's stock flow | at most 0 |  |  |  |  |  | not measured |
 | SNDR at -6 dBFS, 1 kHz (model) | at least 76 |  | dB |  |  |  | not measured (stretch) |
-| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.95667 | mV | tt, sigma of 20 samples | 0.95667 | 0.95667 | met on the schematic (stretch) |
+| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.97902 | mV | tt, sigma of 20 samples | 0.97902 | 0.97902 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| OTA gain at ±0.343 V a side | 56.7 dB at tt, 27 C; 36.4 dB at ss, 1.14 V, 125 C | schematic, `signoff sim ... ota1_dc` at each corner |
-| OTA supply current | 8.3 µA at tt, 27 C | schematic, `signoff sim ... ota1_dc --corner tt --at temp=27` |
+| OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest; the aim of 46 dB at swing is not reached) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
+| OTA gain against differential output | printed as `av_db_p100` to `av_db_p750` and `av_db_m*` at every corner; at ss, 125 C 56.4 dB at 0.4 V, 43.4 dB at 0.6 V, 29.1 dB at 0.75 V | extracted, the same run |
 | Non-overlap, least at ff, 1.32 V, -40 C | 2.43 ns (at least 2) | schematic, `make overlap`, doc/results/overlap.txt |
 | Non-overlap, most at ss, 1.14 V, 125 C | 12.39 ns (at most 15) | schematic, `make overlap` |
 | Early lead | 1.10 to 2.69 ns | schematic, `make overlap` |
 | Clock generator | 46 transistors, no resistor or capacitor; 1.15 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
 | Comparator decision at 0.25 mV overdrive | 9.3 ns at tt, 12.0 ns at ss_cold, 8.6 ns at ff_hot | schematic, `signoff sim ... comparator --corner C --samples 0` |
 | Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
-| Charge-transfer gain, pole, Cp/Cs at tt, 27 C | 0.4988, 0.99968, 0.0179 | schematic, `signoff sim ... int1_gain --corner tt --at temp=27 --samples 0`, doc/leaky_integrator.rst |
-| Ones density, use case 1 | 153 or 154 of 256 in all six runs (0.5977 to 0.6016) | schematic, CI signoff run, uc1 at tt, ss_cold and ff_hot, samples 1 and 2 |
-| Ones density, use case 1, tt, no mismatch | 154 of 256 (0.6016), 19.06 µA | schematic, `make uc1` |
-| Analog supply current | 18.3 and 19.5 µA at tt (at most 30); 11.6 to 12.7 µA at ss_cold; 31.6 to 32.9 µA at ff_hot | schematic, CI signoff run, uc1 |
-| Summing-node common modes, use case 1 | 0.298 V (int1) and 0.269 to 0.280 V (int2) at tt; 0.284 and 0.293 to 0.301 V at ss_cold; 0.330 and 0.224 to 0.240 V at ff_hot | schematic, CI signoff run, uc1 |
-| Test count, use case 2 | 128 in five runs and 129 at tt sample 2, pass and done high, equal to the bench's own count of DOUT in every run | schematic, CI signoff run, uc2 at every corner |
-| Input-referred offset | -1.95 to +1.95 mV over 20 samples, sigma 0.96 mV | schematic, CI signoff run, offset at tt |
-| Short records that run through | 24 of 24 (9 of 24 on the first circuit) | schematic, `make robust`, doc/results/robust.txt |
+| Ones density, use case 1 | 153 of 256 (0.5977) at tt and ss_cold, 154 (0.6016) at ff_hot | extracted int1, CI signoff run, uc1 samples 1 and 2 |
+| Ones density, use case 1, tt, no mismatch | 154 of 256 (0.6016), 20.75 µA | extracted int1, `make uc1` |
+| Analog supply current | 20.1 and 21.4 µA at tt (at most 30); 12.8 and 13.9 µA at ss_cold; 34.8 and 36.3 µA at ff_hot | extracted int1, CI signoff run, uc1 |
+| Summing-node common modes, use case 1 | 0.299 V (int1) and 0.230 to 0.303 V (int2) at tt; 0.284 to 0.285 and 0.256 to 0.320 V at ss_cold; 0.330 and 0.171 to 0.274 V at ff_hot | extracted int1, CI signoff run, uc1 |
+| Test count, use case 2 | 128 in all six runs, pass and done high, equal to the bench's own count of DOUT | extracted int1, CI signoff run, uc2 at every corner |
+| Input-referred offset | -2.23 to +1.72 mV over 20 samples, sigma 0.98 mV | extracted int1, CI signoff run, offset at tt |
+| Short records that run through | 24 of 24 (9 of 24 on the first circuit) | extracted int1, `make robust`, doc/results/robust.txt |
+| Block rows at ten crossed corners | all 90 checks hold; OTA gain at ±0.343 V a side down to 32.1 dB at 1.14 V, 125 C | extracted int1, `make crossed`, doc/results/crossed.txt |
 | SNDR at -6 dBFS | not built: the real-number model comes later | |
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. This tree closes with
@@ -98,7 +101,8 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
 `make uc1` runs the nominal record at tt on one ngspice thread. It reads 154 ones
-of 256 (0.6016) at 19.06 µA and takes 6.3 minutes.
+of 256 (0.6016) at 20.75 µA. It took 10.3 minutes of CPU while a CI run shared
+the machine.
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
@@ -164,38 +168,48 @@ estimated wire loads.
 ## Simulation time
 
 The budget is 5 minutes of one thread for a 300-cycle transistor record and 30
-minutes for the whole CI run on 8 cores. The CI run is inside its budget. A uc1
-record is 26 % over it in `make uc1`, and a uc2 record, whose controller runs in
-d_cosim, takes twice as long as uc1.
+minutes for the whole CI run on 8 cores, within CI's hard limit of 120 minutes.
+The CI run is inside its budget; a modulator record is not (`record_cpu` in
+signoff/pending).
 
-| Record | Wall time | Per simulated cycle | Run and conditions |
-|---|---|---|---|
-| uc1 at tt, no mismatch, 292 µs (299 cycles), one ngspice thread | 6.3 min | 1.26 s | `make uc1`, one other simulation sharing the machine |
-| uc1, 292 µs, one thread each | 6.6 to 9.3 min | 1.32 to 1.86 s | two CI signoff runs, samples 1 and 2 at tt, ss_cold and ff_hot, eight runs sharing the 8 cores |
-| uc2, 300 µs (307 cycles), one thread each | 12.8 to 16.8 min | 2.50 to 3.28 s | the same two CI signoff runs |
-| first circuit: uc1 at tt, 292 µs | 14.0 to 17.7 min | 2.9 to 3.6 s | earlier runs, clock generator of 86 transistors |
-
-Two whole runs of `.ci/run` on clean clones of this tree (the second on its last
-code commit) took 25.3 and 29.6 minutes on 8 cores, 184.5 and 217.6 core-minutes
-(`/usr/bin/time` around each), and gave the same figures; the first circuit took
-38.5 minutes. On a 2-core machine the second would come close to CI's 120-minute
-limit. The signoff part of the second run spent its time as follows, each figure
-summed over the bench's runs from their start and end times:
+The last whole `.ci/run` on a clean clone took 27.9 minutes on 8 cores and 197.7
+core-minutes (printed by `.ci/run` itself, and equal to `/usr/bin/time` around it).
+`signoff/emmsd.toml` and `signoff/int1.toml` run side by side. On a 2-core machine
+the same work would need about 100 minutes. Each bench's share, summed over its
+runs from their start and end times:
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| uc2 | 6 | 97.7 | 16.8 min |
-| uc1 | 6 | 54.3 | 9.3 min |
-| offset | 20 | 35.3 | 2.0 min |
-| int1_gain | 60 | 26.8 | 0.5 min |
-| int1_step | 6 | 2.1 | 0.4 min |
-| ota1_dc, ota_loop, bias_start | 18 | 1.0 | 0.1 min |
+| uc2 | 6 | 63.8 | 11.5 min |
+| uc1 | 6 | 58.6 | 10.1 min |
+| offset | 20 | 41.3 | 2.6 min |
+| int1_gain | 60 | 30.2 | 0.6 min |
+| int1_step | 6 | 6.5 | 1.4 min |
+| ota1_dc, ota_loop, bias_start | 18 | 4.4 | 0.7 min |
+| signoff/int1.toml (DRC, LVS, extraction, int1_dc, fault) | | about 2.5 | 0.6 min |
+
+uc1 records in that run, each on one thread with eight runs sharing the
+machine's 8 threads:
+
+| Corner | Seconds per simulated cycle | 292 µs record (299 cycles) |
+|---|---|---|
+| tt | 1.92 | 9.6 min |
+| ss_cold | 2.00 to 2.02 | 10.0 min |
+| ff_hot | 1.94 to 1.95 | 9.7 min |
+
+uc2 ran at 1.93 to 2.25 s a cycle in the same run, no longer twice uc1: ngspice
+tightens its truncation tolerance (trtol 7 to 1) whenever the circuit holds an
+XSPICE device, and uc2 sets `xtrtol=7` to keep the step control of the other
+records. Measured with fewer runs beside them, records took 6 to 8 minutes of one
+thread at every corner (1.2 to 1.6 s a cycle) before integrator 1 was extracted.
 
 Most of each cycle's time goes to the 20 ns after each clock edge, where the
-clock generator, the switches and the comparator move: 122 of 149 time points a
-cycle in the uc1 deck at tt, cut to 40 µs and run with a 100 ns print step. The
-clock generator had 86 transistors and four RC delay lines, a third of the
-modulator's devices, and now has 46 transistors and no passives.
+clock generator, the switches and the comparator move. 92 % of the time is the
+devices' load, at 4.5 Newton iterations a time point. A 50 fC chgtol cut a third
+of the iterations but stopped uc2 at ff_hot in the clock generator's phase-2
+chain (design notes), so the benches keep the default. The clock generator had
+86 transistors and four RC delay lines and now has 46 transistors and no
+passives; the first circuit took 14 to 18 minutes a record.
 
 ## Layout of the tree
 

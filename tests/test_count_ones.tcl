@@ -46,23 +46,7 @@ proc figure {output name} {
     return ""
 }
 
-set passed 0
-set failed 0
-set missed 0
-set expected_misses {}
-proc check {name condition {detail ""}} {
-    global passed failed missed expected_misses
-    if {$condition} {
-        incr passed
-        puts "ok    $name"
-    } elseif {$name in $expected_misses} {
-        incr missed
-        puts "miss  $name (listed) $detail"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
+source [file join $here check.tcl]
 
 # KNOWN ANSWER
 
@@ -155,5 +139,4 @@ foreach {name arguments} [list \
 }
 
 file delete -force $scratch
-puts "count_ones: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish count_ones

@@ -19,18 +19,7 @@ proc cells {output case} {
     return {}
 }
 
-set passed 0
-set failed 0
-proc check {name condition {detail ""}} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
+source [file join $here check.tcl]
 
 # KNOWN ANSWERS
 # Each case misses a different row, so a swap of rows or cases shows.
@@ -69,5 +58,4 @@ check fails_on_no_case [expr {$status != 0}] $output
 set status [catch {exec tclsh $script -folder $cases/known -cases ss_bcs_low_hot -corner tt 2>@1} output]
 check fails_on_bad_option [expr {$status != 0}] $output
 
-puts "crossed: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish crossed

@@ -8,18 +8,7 @@ proc run {args} {
     return [list $status $output]
 }
 
-set passed 0
-set failed 0
-proc check {name condition {detail ""}} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "ok    $name"
-    } else {
-        incr failed
-        puts "FAIL  $name $detail"
-    }
-}
+source [file join $here check.tcl]
 
 # KNOWN ANSWERS
 # Samples 1, 3 and 10 ran through and sample 2 stopped; 10 sorts after 3.
@@ -48,5 +37,4 @@ foreach {name arguments} [list \
     check "fails_on_$name" [expr {$status != 0}] $output
 }
 
-puts "robust: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish robust

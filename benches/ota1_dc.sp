@@ -35,6 +35,10 @@ xdut vinp vinn vrefp vrefn vcmi outp outn sump sumn lo hi lo hi hi lo lo hi ib v
 xloadp outp 0 cap_cmim w=9.07u l=9.07u
 xloadn outn 0 cap_cmim w=9.07u l=9.07u
 
+* The bias is bench circuitry where signoff/int1.toml runs this deck as int1_dc,
+* which lists int1 alone.
+.include build/netlist/bias.spice
+
 .control
 set num_threads=1
 

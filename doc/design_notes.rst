@@ -291,6 +291,14 @@ Settling of int1 on its extracted netlist
    nodes 73 fF each, and the gain is 0.4995 to 0.5000. The settling that this
    left (0.209 %) needed the bias change above.
 
+Planted OTA fault no longer caught
+   *Symptom*: signoff's fault check found that no item of ``ota1_gain`` failed
+   with a 3 µm cascode bias diode patched into cells/ota.sch.
+   *Cause*: once int1 had its layout key, ``ota1_dc`` simulated the extracted
+   core, which the schematic patch does not reach (LVS would refuse it).
+   *Fix*: the block fault is planted in the bias schematic, which ``ota1_dc``
+   still runs: a 40 µm IB1 unit, caught at ss, 125 C (42.3 dB).
+
 Metal3 minimum area
    *Symptom*: KLayout M3.d, 7 shapes under 0.144 µm².
    *Cause*: once tracks were cut to their terminals, a net whose one terminal

@@ -172,20 +172,21 @@ minutes for the whole CI run on 8 cores, within CI's hard limit of 120 minutes.
 The CI run is inside its budget; a modulator record is not (`record_cpu` in
 signoff/pending).
 
-The last whole `.ci/run` on a clean clone took 27.9 minutes on 8 cores and 197.7
-core-minutes (printed by `.ci/run` itself, and equal to `/usr/bin/time` around it).
+The last whole `.ci/run` on a clean clone took 22.4 minutes on 8 cores and 173.3
+core-minutes, as printed by `.ci/run` itself (a run before it read 27.9 minutes
+and 197.7 core-minutes, equal to `/usr/bin/time` around it).
 `signoff/emmsd.toml` and `signoff/int1.toml` run side by side. On a 2-core machine
-the same work would need about 100 minutes. Each bench's share, summed over its
+the same work would need about 87 minutes. Each bench's share, summed over its
 runs from their start and end times:
 
 | Bench | Runs | Core-minutes | Longest run |
 |---|---|---|---|
-| uc2 | 6 | 63.8 | 11.5 min |
-| uc1 | 6 | 58.6 | 10.1 min |
-| offset | 20 | 41.3 | 2.6 min |
-| int1_gain | 60 | 30.2 | 0.6 min |
-| int1_step | 6 | 6.5 | 1.4 min |
-| ota1_dc, ota_loop, bias_start | 18 | 4.4 | 0.7 min |
+| uc2 | 6 | 53.8 | 9.6 min |
+| uc1 | 6 | 48.0 | 8.3 min |
+| offset | 20 | 35.2 | 2.0 min |
+| int1_gain | 60 | 21.5 | 0.5 min |
+| int1_step | 6 | 7.0 | 1.5 min |
+| ota1_dc, ota_loop, bias_start | 18 | 5.2 | 0.8 min |
 | signoff/int1.toml (DRC, LVS, extraction, int1_dc, fault) | | about 2.5 | 0.6 min |
 
 uc1 records in that run, each on one thread with eight runs sharing the
@@ -193,11 +194,11 @@ machine's 8 threads:
 
 | Corner | Seconds per simulated cycle | 292 µs record (299 cycles) |
 |---|---|---|
-| tt | 1.92 | 9.6 min |
-| ss_cold | 2.00 to 2.02 | 10.0 min |
-| ff_hot | 1.94 to 1.95 | 9.7 min |
+| tt | 1.54 to 1.59 | 7.7 to 7.9 min |
+| ss_cold | 1.64 to 1.67 | 8.2 to 8.3 min |
+| ff_hot | 1.59 to 1.60 | 7.9 to 8.0 min |
 
-uc2 ran at 1.93 to 2.25 s a cycle in the same run, no longer twice uc1: ngspice
+uc2 ran at 1.66 to 1.88 s a cycle in the same run, no longer twice uc1: ngspice
 tightens its truncation tolerance (trtol 7 to 1) whenever the circuit holds an
 XSPICE device, and uc2 sets `xtrtol=7` to keep the step control of the other
 records. Measured with fewer runs beside them, records took 6 to 8 minutes of one

@@ -7,7 +7,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim layout layout-plot test uc1 overlap robust crossed crossed-runs clean
+.PHONY: all setup netlists cosim layout layout-plot test model-test uc1 overlap robust crossed crossed-runs clean
 
 all: netlists cosim layout
 
@@ -20,6 +20,11 @@ build/.setup: scripts/setup.sh
 
 test: setup all
 	tests/run
+
+# The model's own suites, which tests/run includes
+model-test:
+	python3 tests/test_sndr.py
+	tclsh tests/test_model.tcl
 
 uc1: setup all
 	signoff sim $(CONFIG) uc1 --corner tt --samples 0

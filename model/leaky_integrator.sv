@@ -14,16 +14,12 @@ module leaky_integrator #(
 
     // OTA GAIN AGAINST DIFFERENTIAL OUTPUT
     localparam int POINTS = 23;
+    localparam int REST = 11;         // index of 0 V
     int  millivolts [0:POINTS-1];
     real swing [0:POINTS-1];          // V
     real gain_db [0:POINTS-1];
 
-    initial begin
-        millivolts = '{-750, -700, -650, -600, -550, -500, -450, -400, -300, -200, -100, 0,
-                       100, 200, 300, 400, 450, 500, 550, 600, 650, 700, 750};
-        foreach (millivolts[i]) swing[i] = millivolts[i] / 1000.0;
-        x = 0.0;
-    end
+    initial x = 0.0;
 
     function automatic string table_name(int index);
         int mv = millivolts[index];
@@ -55,12 +51,18 @@ module leaky_integrator #(
     real a_rest;
     real k;                           // first-order gain-error factor
 
+    // The top calls this at time 0, so the table's points are set here and not
+    // in an initial block, whose order against the caller is not defined.
     task automatic configure();
+        millivolts = '{-750, -700, -650, -600, -550, -500, -450, -400, -300, -200, -100, 0,
+                       100, 200, 300, 400, 450, 500, 550, 600, 650, 700, 750};
+        foreach (millivolts[i]) swing[i] = millivolts[i] / 1000.0;
+
         gain = lookup({NAME, "_gain"});
         pole = lookup({NAME, "_pole"});
         share = lookup({NAME, "_share"});
         foreach (gain_db[i]) gain_db[i] = lookup(table_name(i));
-        a_rest = 10.0 ** (gain_db[11] / 20.0);
+        a_rest = 10.0 ** (gain_db[REST] / 20.0);
         k = 1.0 + gain * (1.0 + share);
     endtask
 
@@ -68,9 +70,12 @@ module leaky_integrator #(
         require(gain > 0.0 && gain < 1.0, $sformatf("%s_gain = %g is outside 0 to 1", NAME, gain));
         require(pole > 0.0 && pole <= 1.0, $sformatf("%s_pole = %g is outside 0 to 1", NAME, pole));
         require(share >= 0.0, $sformatf("%s_share = %g is negative", NAME, share));
-        foreach (gain_db[i])
+        foreach (gain_db[i]) begin
             require(10.0 ** (gain_db[i] / 20.0) > 2.0 * k,
                     $sformatf("%s = %g dB is too low for the first-order gain error", table_name(i), gain_db[i]));
+            require(leak(10.0 ** (gain_db[i] / 20.0)) < 1.0,
+                    $sformatf("%s = %g dB gives a leak of 1 or more with %s_pole", table_name(i), gain_db[i], NAME));
+        end
     endtask
 
     function automatic real leak(real a);

@@ -210,7 +210,8 @@ foreach {name path word} [list \
     trailing [variant trailing ideal.txt {^noise2_uv = 0$} "noise2_uv = 40 uV"] noise2_uv \
     no_value [variant no_value ideal.txt {^int1_share = 0$} "int1_share ="] int1_share \
     no_equals [variant no_equals ideal.txt {^int1_share = 0$} "int1_share 0"] "int1_share 0" \
-    low_ota_gain [variant low_ota_gain ideal.txt {^int1_a_db_0 = 160$} "int1_a_db_0 = 3"] int1_a_db_0] {
+    low_ota_gain [variant low_ota_gain ideal.txt {^int1_a_db_0 = 160$} "int1_a_db_0 = 3"] int1_a_db_0 \
+    leak_above_one [variant leak_above_one leaky.txt {^int2_a_db_p750 = 160$} "int2_a_db_p750 = 130"] int2_a_db_p750] {
     lassign [run -params $path -folder $scratch/bad -mode density] status output
     check "fails_on_$name" [expr {$status != 0 && [string first $word $output] >= 0}] $output
 }

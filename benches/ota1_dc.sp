@@ -23,7 +23,7 @@ rrefn refns vrefn 1k
 
 * SUMMING NODES AROUND VCMI
 * SUMN is the OTA's non-inverting input, so the output rises with diff
-vdiff diff 0 0
+vdiff diff 0 dc 0 ac 1
 ep sump_source vcmi diff 0 -0.5
 en sumn_source vcmi diff 0 0.5
 rsump sump_source sump 1k
@@ -39,49 +39,5 @@ xloadn outn 0 cap_cmim w=9.07u l=9.07u
 * which lists int1 alone.
 .include build/netlist/bias.spice
 
-.control
-set num_threads=1
-
-* GAIN AGAINST OUTPUT
-* Wide enough to reach 0.75 V at ss, 1.14 V, where the gain at the ends is
-* near 20 dB. Steps of 50 uV keep the slope smooth where it bends.
-dc vdiff -200m 200m 50u
-let vod = v(outp)-v(outn)
-let slope = deriv(vod)
-meas dc offset find v(diff) when vod=0
-meas dc slope_pos find slope when vod=0.686
-meas dc slope_neg find slope when vod=-0.686
-let worst = min(abs(slope_pos), abs(slope_neg))
-let gain_swing_db = 20*log10(worst)
-echo "gain_swing_db = $&gain_swing_db"
-foreach level 100 200 300 400 450 500 550 600 650 700 750
-  let target = $level/1000
-  meas dc av_pos find slope when vod=$&target
-  meas dc av_neg find slope when vod=-$&target
-  let av_pos_db = 20*log10(abs(av_pos))
-  let av_neg_db = 20*log10(abs(av_neg))
-  echo "av_db_p$level = $&av_pos_db"
-  echo "av_db_m$level = $&av_neg_db"
-end
-
-* GAIN AT REST
-let low = offset-2m
-let high = offset+2m
-dc vdiff $&low $&high 2u
-let vod = v(outp)-v(outn)
-let slope = deriv(vod)
-let supply = -i(vdd)
-let vocm = (v(outp)+v(outn))/2-v(vcmo)
-meas dc slope_rest find slope when vod=0
-meas dc supply_rest find supply when vod=0
-meas dc vocm_rest find vocm when vod=0
-let gain_db = 20*log10(abs(slope_rest))
-let idd_ua = supply_rest*1e6
-let vocm_err_mv = vocm_rest*1e3
-
-echo "gain_db = $&gain_db"
-echo "idd_ua = $&idd_ua"
-echo "vocm_err_mv = $&vocm_err_mv"
-.endc
-
+.include benches/ota_gain.control
 .end

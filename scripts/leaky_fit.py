@@ -57,9 +57,9 @@ def rising_edges(table, before):
     return {name: numpy.interp(instants, time, values) for name, values in table.items()}
 
 
-def fit(edges, skip):
+def fit(edges, skip, state_nodes=("o1p", "o1n")):
     """Least squares of x[n+1] = pole x[n] + gain (vin[n] - vref[n] y[n]) + offset."""
-    state = column(edges, "o1p") - column(edges, "o1n")
+    state = column(edges, state_nodes[0]) - column(edges, state_nodes[1])
     vin = column(edges, "vinp") - column(edges, "vinn")
     vref = column(edges, "vrefp") - column(edges, "vrefn")
     decision = numpy.where(column(edges, "d") > column(edges, "vdd") / 2, 1.0, -1.0)
@@ -89,7 +89,11 @@ def main(argv):
     parser.add_argument("--file")
     parser.add_argument("--skip", type=int, default=4)
     parser.add_argument("--before", type=float, default=100e-9, help="seconds ahead of each edge")
+    parser.add_argument("--state", default="o1p,o1n", help="the output pair, positive first")
     arguments = parser.parse_args(argv)
+    state_nodes = arguments.state.lower().split(",")
+    if len(state_nodes) != 2 or not all(state_nodes):
+        raise FitError(f"--state needs two nodes, not '{arguments.state}'")
     path = arguments.file
     if path is None:
         if "SIGNOFF_DIR" not in os.environ:
@@ -97,7 +101,7 @@ def main(argv):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "int1.txt")
     if arguments.before < 0:
         raise FitError("--before must not be negative")
-    figures = fit(rising_edges(read_table(path), arguments.before), arguments.skip)
+    figures = fit(rising_edges(read_table(path), arguments.before), arguments.skip, state_nodes)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

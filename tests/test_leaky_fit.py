@@ -8,7 +8,7 @@ SCRIPT = os.path.join(os.path.dirname(HERE), "scripts", "leaky_fit.py")
 CASES = os.path.join(HERE, "cases")
 
 
-def write_record(path, pole, gain, offset, cycles=40, swap_decision=False):
+def write_record(path, pole, gain, offset, cycles=40, swap_decision=False, state_names=("o1p", "o1n")):
     """State of a leaky integrator around DCLK edges, with a decision held through each cycle."""
     period = 1e-6
     vdd = 1.2
@@ -32,7 +32,8 @@ def write_record(path, pole, gain, offset, cycles=40, swap_decision=False):
                          0.6 + vin / 2, 0.6 - vin / 2, 0.85, 0.35])
         state = after
     with open(path, "w") as handle:
-        handle.write("time v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vinp) v(vinn) v(vrefp) v(vrefn)\n")
+        positive, negative = state_names
+        handle.write(f"time v(vdd) v(dclk) v(d) v({positive}) v({negative}) v(vinp) v(vinn) v(vrefp) v(vrefn)\n")
         for row in rows:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
@@ -72,6 +73,18 @@ def main():
             check(f"pole_{pole}", status == 0 and abs(figures.get("pole", 0) - pole) < 1e-6, text)
             check(f"offset_{offset}", status == 0
                   and abs(figures.get("fit_offset_mv", 0) - 1e3 * offset) < 1e-3, text)
+
+        # OTHER OUTPUT PAIR, AND THAT PAIR SWAPPED
+        write_record(record, 0.998, 0.49, 0.0, state_names=("o2p", "o2n"))
+        status, figures, text = run("--file", record, "--skip", "2", "--before", "30e-9", "--state", "o2p,o2n")
+        check("state_o2", status == 0 and abs(figures.get("gain", 0) - 0.49) < 1e-6, text)
+        status, figures, text = run("--file", record, "--skip", "2", "--before", "30e-9", "--state", "o2n,o2p")
+        check("state_swapped_detected", status != 0 or abs(figures.get("gain", 0) - 0.49) > 0.1, text)
+        status, _, text = run("--file", record, "--skip", "2", "--before", "30e-9")
+        check("fails_on_absent_state", status != 0, text)
+        status, _, text = run("--file", record, "--state", "o2p")
+        check("fails_on_one_state_node", status != 0, text)
+        write_record(record, 0.95, 0.51, -0.002)
 
         # READ AT THE EDGE ITSELF, THE KICK BIASES THE GAIN
         status, figures, text = run("--file", record, "--skip", "2", "--before", "0")

@@ -7,7 +7,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim layout layout-plot test uc1 overlap robust crossed crossed-runs clean
+.PHONY: all setup netlists cosim layout layout-plot test uc1 ctrl-sim overlap robust crossed crossed-runs clean
 
 all: netlists cosim layout
 
@@ -23,6 +23,11 @@ test: setup all
 
 uc1: setup all
 	signoff sim $(CONFIG) uc1 --corner tt --samples 0
+
+# CONTROLLER
+# Testbench and reset test in Icarus
+ctrl-sim: setup
+	tclsh scripts/ctrl_sim.tcl
 
 netlists: $(NETLISTS)
 

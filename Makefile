@@ -7,7 +7,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim layout layout-plot test uc1 ctrl-sim overlap robust crossed crossed-runs clean
+.PHONY: all setup netlists cosim layout layout-plot test uc1 ctrl-sim ctrl-flow overlap robust crossed crossed-runs clean
 
 all: netlists cosim layout
 
@@ -25,9 +25,12 @@ uc1: setup all
 	signoff sim $(CONFIG) uc1 --corner tt --samples 0
 
 # CONTROLLER
-# Testbench and reset test in Icarus
+# Testbench and reset test in Icarus; the stock flow with slack at the slow and fast corners
 ctrl-sim: setup
 	tclsh scripts/ctrl_sim.tcl
+
+ctrl-flow: setup
+	tclsh scripts/ctrl_flow.tcl
 
 netlists: $(NETLISTS)
 

@@ -226,8 +226,9 @@ to 25 come from the crossed-corner runs.
        command bench cannot read.
      - major
      - The controller's bench makes its own streams of known count.
-     - Controller bench
-     - pending (controller bench)
+     - ``ctrl_sim`` (benches/ctrl_tb.sv): directed streams and 24 seeded random
+       streams
+     - run
    * - 22
      - Command benches do not drop a deck's own copy of a listed cell, and
        ngspice keeps a subcircuit's first definition.

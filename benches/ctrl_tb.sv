@@ -140,7 +140,7 @@ module ctrl_tb;
         end
     endtask
 
-    // Sets a window after done and checks the verdict by hand as well as by the model.
+    // Sets a window after done and checks the verdict against a fixed expectation as well as the model.
     task automatic judge(input int low, input int high, input bit expected);
         win_lo = 9'(low);
         win_hi = 9'(high);

@@ -73,7 +73,7 @@ counts the edges since the one that raised test_en, instead of modelling the
 controller's states. Every rising edge is checked 1 ns after it, on all four
 outputs and for X or Z. The bench drives DOUT and the tester's pins 490 ns after
 each edge, as the modulator does. On top of the model it has directed cases with
-counts worked out by hand:
+counts written into the bench:
 
 - test_en on the third edge after tm rose, and again after a drop or a reset
 - ones placed at edges 32, 33, 288 and 289 (only 33 and 288 count), done on edge

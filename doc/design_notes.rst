@@ -335,3 +335,30 @@ Wells and gate metal at the row ends
    contacts.
    *Fix*: the row well reaches the highest part, and ``conn_gates`` is passed
    to multi-finger parts only.
+
+Model
+-----
+
+Noise of the summing node read four times too high
+   *Symptom*: a closed-loop ``.noise`` of integrator 1 in phase 2, held at its
+   operating point by 1 GOhm from each output to its summing node, gave 74 µV
+   at the output from 15 Hz to 4 kHz. Half of it came from the two top-plate
+   switches, through their junction and gate currents.
+   *Cause*: a current into the summing node sees 1 GOhm at low frequency in
+   that bench, where in the running circuit the switched Cs is about 1.3 MOhm.
+   *Fix*: the OTA's noise is taken in open loop, in the ``ota1_dc`` and
+   ``ota2_dc`` arrangement at the input that balances the output (25 µV in
+   band at tt, 125 C), and the sampled noise across Cs from phase 1 alone.
+
+Model SNDR under 70 dB at ss, 125 C
+   *Symptom*: the first form of the model gave 67.2 dB at ss, 1.14 V, 125 C,
+   and 68.2 dB with its noise set to zero. With a flat OTA gain it gave 74.4 dB.
+   *Cause*: that form scaled the whole step by the gain error read at the
+   output, so the error of each cycle was integrated as if it were charge. At
+   the summing node charge is conserved, and the finite gain only sets how the
+   held charge maps to the output, a static error after the integrator. What is
+   lost each cycle is the charge that Cs and Cp keep at -x/A(x).
+   *Fix*: the model integrates charge, maps it to the output through A(x), and
+   takes the leak from the OTA gain, the fitted gain and Cp/Cs (doc/model.rst).
+   The worst corner reads 72.2 dB. The OTA gain at swing is still what limits
+   it, with 43 dB at 0.6 V at that corner.

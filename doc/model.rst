@@ -12,31 +12,42 @@ the bit stream with ``scripts/sndr.py``.
 Loop equations
 --------------
 
-All voltages are differential, n counts clock cycles and y is +1 or -1. For an
-integrator with input u, input-referred noise e and held output x:
+All voltages are differential, n counts clock cycles and y is +1 or -1. Charge
+is conserved at the summing node in phase 2. With the summing node at -x/A(x),
+the charge held on Ci for an output x, in volts of output at the rest gain A0, is
 
 .. math::
 
-   k = 1 + a\,(1 + s) \qquad
-   \lambda(v) = (1 - p)\,\frac{A_0}{A(v)} \qquad
-   g(v) = a\,\frac{1 - k/A(v)}{1 - k/A_0}
+   q(x) = x\,\frac{1 + 1/A(x)}{1 + 1/A_0}
+
+and each phase 2 moves an integrator with input u and input-referred noise e from
+q[n] to
 
 .. math::
 
-   \hat{x} = p\,x[n] + a\,(u[n] + e[n] - V_{ref}\,y[n])
+   q(x[n+1]) + L\,\frac{x[n+1]}{A(x[n+1])} = q[n] + G\,(u[n] + e[n] - V_{ref}\,y[n])
 
 .. math::
 
-   x[n+1] = \bigl(1 - \lambda(\hat{x})\bigr)\,x[n] + g(\hat{x})\,(u[n] + e[n] - V_{ref}\,y[n])
+   G = \frac{a}{1 - a\,(1 + s)/A_0} \qquad L = G\,(1 + s)
 
-Here a is the fitted charge-transfer gain (alpha gamma), p the fitted pole (gamma
-eta), s = Cp/Cs, A(v) the OTA's DC gain at differential output v and A0 its gain
-at rest. Equations (12) to (14) give, to first order in 1/A, a gain of
-(Cs/Ci)(1 - k/A) and a leak proportional to 1/A, so the fitted values at rest are
-scaled by the gain at the output. The OTA gain settles the step, so it is read at
-the output that the step reaches: x-hat is the step taken with the gain at rest,
-and A is read there once. A(v) is linear in dB between the table's points and is
-held at the end points beyond ±0.75 V.
+The second term on the left is the charge that Cs and its top-plate parasitic Cp
+keep at the summing node, which phase 1 returns to VCMI. It is the leak of
+equations (12) to (14) and the charge sharing of Cp. Here a is the fitted
+charge-transfer gain at rest (alpha gamma), s = Cp/Cs from the capacitance
+probes, A(v) the OTA's DC gain at differential output v and A0 its gain at rest.
+With A = A0 throughout, the recursion is x[n+1] = p x[n] + a (u - Vref y) with
+p = 1/(1 + L/A0). A(v) is linear in dB between the table's points and held at
+the end points beyond ±0.75 V. The model finds x[n+1] in three passes, starting
+from the output at rest gain.
+
+The gain error that A(x) causes sits in q(x), a static map from held charge to
+output. The loop's integrator is the charge, so that error is not accumulated.
+Only the leak, which depends on x/A(x), is an error at the input each cycle. An
+earlier form of the model scaled the whole step by a gain error read at the
+output, and gave 67.2 dB at ss, 1.14 V and 125 C where this form gives the
+figure in the results below (design notes, "Model SNDR under 70 dB at ss,
+125 C").
 
 The two integrators and the quantizer are connected as in the circuit:
 
@@ -47,9 +58,10 @@ The two integrators and the quantizer are connected as in the circuit:
   subtract Vref y[n]
 
 With ideal parameters this is the loop with noise transfer (1 - z^-1)^2 and signal
-transfer z^-2. We checked the arrangement against an independent numpy loop in the
-same order: the bit streams were equal over 65792 cycles at -6 dBFS, and the
-figures below equal those that set the architecture's swing and step budgets.
+transfer z^-2. The arrangement was checked against an independent numpy loop of
+the ideal recursion in the same order, which gave 85.54 dB at -6 dBFS. With
+160 dB OTAs the model leaks 5e-9 a cycle and gives 85.86 dB, which shows how far
+a tonal figure moves with a very small change.
 
 The input of cycle n is vin[n] = dc + m Vref sin(2 pi f n / fs), with fs =
 1.024 MHz and m the amplitude over Vref. The noise is drawn from one seeded
@@ -62,8 +74,9 @@ Parameter file
 The file holds one ``name = value`` a line, ``#`` starts a comment and blank lines
 are allowed. Every name below is required once. A missing, repeated or unknown
 name, a value that is not a finite number, or a value outside its range (a gain
-outside 0 to 1, a pole outside 0 to 1, an OTA gain of 2 k or less, a leak of 1
-or more anywhere in the table) stops the model
+outside 0 to 1, a negative share, or an OTA gain anywhere in the table of
+2 (1 + L) or less, where the integrator can no longer hold its charge) stops the
+model
 with a message naming the parameter and a non-zero exit.
 
 .. list-table::
@@ -75,9 +88,9 @@ with a message naming the parameter and a non-zero exit.
    * - ``vref``
      - bench reference (VREFP - VREFN)
      - differential reference and full scale, V
-   * - ``int1_gain``, ``int1_pole``
+   * - ``int1_gain``
      - ``int1_gain``, fitted by ``scripts/leaky_fit.py``
-     - alpha gamma and gamma eta of integrator 1 at rest
+     - alpha gamma of integrator 1 at rest
    * - ``int1_share``
      - ``int1_cap``
      - Cp/Cs of integrator 1, which enters k only
@@ -85,7 +98,7 @@ with a message naming the parameter and a non-zero exit.
      - DC sweep of the OTA in integrator 1's operating point
      - OTA DC gain in dB at rest and at ±0.10, 0.20, 0.30, 0.40, 0.45, 0.50, 0.55,
        0.60, 0.65, 0.70 and 0.75 V differential output
-   * - ``int2_gain``, ``int2_pole``, ``int2_share``, ``int2_a_db_*``
+   * - ``int2_gain``, ``int2_share``, ``int2_a_db_*``
      - the same measurements on integrator 2
      - the same for integrator 2
    * - ``comp_offset_mv``
@@ -95,16 +108,57 @@ with a message naming the parameter and a non-zero exit.
      - ``.noise`` of each integrator
      - input-referred rms noise per cycle at the integrator's input, µV
 
-The model and agree benches are to write this file from transistor simulations at
-the row's corner. They are not built yet, so every run in this note used the
-hand-written files in ``tests/cases/model``.
+Parameters at each corner
+-------------------------
 
-Note that the noise parameters are per-cycle values of white noise. At
-integrator 1's input the in-band part is noise1_uv / sqrt(128), because the signal
-transfer is z^-2. Integrator 2's noise reaches the output through
-2 z^-1 (1 - z^-1). An in-band figure from ``.noise`` must therefore be multiplied
-by sqrt(128) (11.3) before it goes into the file, for example 15.9 µV of in-band
-kT/C noise becomes 180 µV per cycle.
+The signoff bench ``model`` (``scripts/model_bench.tcl``) writes the file at the
+row's corner and temperature before each run. It runs the project's block decks
+through the corner's header and the netlists that signoff supplies, with
+integrator 1 from its extracted layout and the other blocks from their
+schematics, and leaves each deck, log and the parameter file in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Parameters
+   * - ``int1_gain``, ``int2_gain`` (20 µs transient, decision pattern 1 0 1 1 0)
+     - ``intN_gain``, fitted by ``scripts/leaky_fit.py``, and the fitted pole,
+       which is printed beside the model's figures for comparison
+   * - ``int1_cap``, ``int2_cap`` (AC probes)
+     - ``intN_share``
+   * - ``ota1_dc``, ``ota2_dc`` (DC sweep of the OTA in its phase-2 network)
+     - ``intN_a_db_*``, and the OTA's input-referred noise
+   * - ``int_noise`` (``.noise`` across Cs in phase 1)
+     - the sampled noise of each switched network
+   * - ``ota_loop`` (AC loop gain)
+     - the crossover of each phase-2 loop, for the noise bandwidth
+   * - ``comparator`` (offset search)
+     - ``comp_offset_mv``
+
+The noise parameters are per-cycle values of white noise, so the in-band part at
+integrator 1's input is noise1_uv / sqrt(128). They are an estimate, because
+ngspice has no periodic noise analysis. Each integrator's input-referred noise
+per cycle adds three powers:
+
+.. math::
+
+   e^2 = 2\,v_{Cs}^2 + \mathrm{OSR}\,v_{band}^2 + \frac{\pi}{2}\,f_c\,S_w
+
+Here v_Cs is the noise across Cs sampled in phase 1, taken twice because the
+reference and top-plate switches sample it again in phase 2. v_band is the OTA's
+input-referred noise from 15 Hz to 4 kHz (mostly flicker noise), spread over the
+Nyquist band so that its in-band share is kept. S_w is the OTA's input-referred
+density at 1 MHz and f_c the phase-2 loop crossover, so the last term is the
+white noise that the settled output holds. The OTA noise is taken in open loop
+at the input that balances the output. A closed-loop ``.noise`` with a DC path
+of 1 GOhm read several times more in band, because the top-plate switches'
+junction and gate currents then see 1 GOhm where the switched Cs is about
+1.3 MOhm.
+
+The bench ``agree`` does the same at typical and then runs a fresh use-case-1
+transistor record (``benches/uc1.sp``) and the model in density mode, both
+counting 256 cycles after 32 at 100 mV.
 
 Running it
 ----------
@@ -143,7 +197,7 @@ model in ``vvp``.
 Figures
 -------
 
-Ideal parameters (``tests/cases/model/ideal.txt``: gain 0.5, pole 1, no charge
+Ideal parameters (``tests/cases/model/ideal.txt``: gain 0.5, no charge
 sharing, 160 dB OTAs, no noise, no offset), from the model, as run by
 ``tests/test_model.tcl``:
 
@@ -155,7 +209,7 @@ sharing, 160 dB OTAs, no noise, no offset), from the model, as run by
      - Result
    * - 0.5 Vref (-6.02 dBFS), 1 kHz, 65536 points
      - 0.6846 V (1.369 Vref), 0.5257 V (1.051 Vref)
-     - 85.54 dB SQNR at -6.02 dBFS
+     - 85.86 dB SQNR at -6.02 dBFS
    * - 100 mV DC
      - 0.300 V, 0.250 V
      - 154 ones of 256
@@ -166,36 +220,38 @@ sharing, 160 dB OTAs, no noise, no offset), from the model, as run by
      - 0.400 V, 0.250 V
      - 102 ones of 256
 
+The int1 peak at 100 mV is 0.60 Vref, where the architecture's table gives 0.80.
 The same test runs gave, at -6.02 dBFS and 1 kHz:
 
 * ``low_gain.txt`` (OTA gain 40 dB at rest falling to 22 dB at ±0.75 V, gain
-  0.4925, pole 0.995, offset 0.5 mV): 56.1 dB
-* ``leaky.txt`` (ideal with both poles at 0.9): 55.0 dB
+  0.4925, share 0.0152, offset 0.5 mV): 59.2 dB
+* ``leaky.txt`` (ideal with both OTAs at 14 dB, a pole of 0.9): 74.0 dB, with the
+  signal at -7.7 dBFS
 * ideal with noise1_uv = 1000: 66.4 dB, where white noise predicts 66.0 dB
-* ideal with noise2_uv = 30000: 67.1 dB, where the shaping above predicts 67.4 dB
+* ideal with noise2_uv = 30000: 67.2 dB, where the shaping above predicts 67.4 dB
 
 The loop's quantization noise is tonal at this input, so the figure moves by
-several dB with small changes. Runs of the model on ``ideal.txt`` with both poles
-changed and with noise1_uv changed gave:
+about a decibel with small changes. Runs of the model on ``ideal.txt`` with a
+flat OTA gain and with noise1_uv changed gave:
 
 .. list-table::
    :header-rows: 1
 
-   * - Both poles
+   * - Both OTAs, flat
      - SNDR, no noise
      - SNDR, noise1_uv = 180
-   * - 1
-     - 85.5 dB
-     - 79.4 dB
-   * - 0.999
-     - 87.7 dB
-     - 80.1 dB
-   * - 0.99
-     - 79.1 dB
-     - 79.3 dB
-   * - 0.98
-     - 85.8 dB
-     - 76.6 dB
+   * - 160 dB
+     - 85.9 dB
+     - 79.5 dB
+   * - 66 dB
+     - 85.2 dB
+     - 80.0 dB
+   * - 60 dB
+     - 85.3 dB
+     - 79.8 dB
+   * - 54 dB
+     - 85.6 dB
+     - 79.9 dB
 
 What the model leaves out
 -------------------------
@@ -205,7 +261,7 @@ What the model leaves out
   normal, so flicker noise counts only through its in-band share.
 * The model has no mismatch. Capacitor ratios, OTA offsets and charge injection
   do not vary, and only the comparator has an offset.
-* Settling and slewing are not modelled beyond what the fitted gain and pole hold.
+* Settling and slewing are not modelled beyond what the fitted gain holds.
 * The paper's filtered offset (2 rho) does not enter, because the top-plate
   switches return Cs to VCMI every cycle.
 * The reference, the clock and the input are ideal.

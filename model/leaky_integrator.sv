@@ -46,10 +46,11 @@ module leaky_integrator #(
 
     // LEAKY-INTEGRATOR PARAMETERS
     real gain;                        // alpha gamma, fitted at rest
-    real pole;                        // gamma eta, fitted at rest
     real share;                       // Cp/Cs
     real a_rest;
-    real k;                           // first-order gain-error factor
+    real transfer;                    // Cs/Ci over (1 + 1/A), before the leak
+    real leak;                        // (Cs + Cp)/Ci over (1 + 1/A)
+    real charge;                      // held on Ci, in volts of output at rest gain
 
     // The top calls this at time 0, so the table's points are set here and not
     // in an initial block, whose order against the caller is not defined.
@@ -59,44 +60,45 @@ module leaky_integrator #(
         foreach (millivolts[i]) swing[i] = millivolts[i] / 1000.0;
 
         gain = lookup({NAME, "_gain"});
-        pole = lookup({NAME, "_pole"});
         share = lookup({NAME, "_share"});
         foreach (gain_db[i]) gain_db[i] = lookup(table_name(i));
         a_rest = 10.0 ** (gain_db[REST] / 20.0);
-        k = 1.0 + gain * (1.0 + share);
+        transfer = gain / (1.0 - gain * (1.0 + share) / a_rest);
+        leak = transfer * (1.0 + share);
+        charge = 0.0;
     endtask
 
     task automatic check();
         require(gain > 0.0 && gain < 1.0, $sformatf("%s_gain = %g is outside 0 to 1", NAME, gain));
-        require(pole > 0.0 && pole <= 1.0, $sformatf("%s_pole = %g is outside 0 to 1", NAME, pole));
         require(share >= 0.0, $sformatf("%s_share = %g is negative", NAME, share));
-        foreach (gain_db[i]) begin
-            require(10.0 ** (gain_db[i] / 20.0) > 2.0 * k,
-                    $sformatf("%s = %g dB is too low for the first-order gain error", table_name(i), gain_db[i]));
-            require(leak(10.0 ** (gain_db[i] / 20.0)) < 1.0,
-                    $sformatf("%s = %g dB gives a leak of 1 or more with %s_pole", table_name(i), gain_db[i], NAME));
-        end
+        foreach (gain_db[i])
+            require(10.0 ** (gain_db[i] / 20.0) > 2.0 * (1.0 + leak),
+                    $sformatf("%s = %g dB is too low for the integrator to hold its charge", table_name(i), gain_db[i]));
     endtask
 
-    function automatic real leak(real a);
-        return (1.0 - pole) * a_rest / a;
-    endfunction
-
-    function automatic real charge_gain(real a);
-        return gain * (1.0 - k / a) / (1.0 - k / a_rest);
+    // Charge on Ci for an output v, where the summing node sits at -v/A(v)
+    function automatic real held(real v, real a);
+        return v * (1.0 + 1.0 / a) / (1.0 + 1.0 / a_rest);
     endfunction
 
     // INTEGRATION IN PHASE 2
-    // The gain error is set where the output settles, so the step is first
-    // predicted with the gain at rest and then taken at the predicted output.
+    // Charge is conserved at the summing node. The step adds transfer times its
+    // input, and the charge that Cs and Cp keep at -x/A(x) is lost when phase 1
+    // returns them to VCMI. The output that holds the rest is found by three
+    // passes, since A depends on it.
     always @(posedge clk) begin : integrate
-        real step;
+        real total;
         real settled;
         real a;
-        step = u + noise - feedback;
-        settled = pole * x + gain * step;
+        total = charge + transfer * (u + noise - feedback);
+        settled = total / (1.0 + leak / a_rest);
+        repeat (3) begin
+            a = ota_gain(settled);
+            settled = total / ((1.0 + 1.0 / a) / (1.0 + 1.0 / a_rest) + leak / a);
+        end
         a = ota_gain(settled);
-        x <= (1.0 - leak(a)) * x + charge_gain(a) * step;
+        charge = held(settled, a);
+        x <= settled;
     end
 
 endmodule

@@ -111,6 +111,9 @@ set fit1 [simulate int1_gain "python3 scripts/leaky_fit.py"]
 set fit2 [simulate int2_gain "python3 scripts/leaky_fit.py --state o2p,o2n --file \$SIGNOFF_DIR/int2.txt"]
 
 # PARAMETERS
+# The model's leak follows from the OTA gain and the capacitances. The fitted
+# pole is printed beside it, and is not a parameter.
+#
 # The noise is an estimate: ngspice has no periodic noise analysis. Each
 # integrator's input-referred noise per cycle is the sampled noise across Cs
 # from .noise, taken once more for the transfer, the OTA's band noise spread
@@ -123,7 +126,7 @@ set parameters [list vref [expr {0.85 - 0.35}]]
 foreach index {1 2} ota [list $ota1 $ota2] cap [list $cap1 $cap2] fit [list $fit1 $fit2] {
     set prefix int$index
     lappend parameters ${prefix}_gain [figure $fit int${index}_gain gain]
-    lappend parameters ${prefix}_pole [figure $fit int${index}_gain pole]
+    puts "${prefix}_fit_pole = [figure $fit int${index}_gain pole]"
     lappend parameters ${prefix}_share [figure $cap int${index}_cap share]
     lappend parameters ${prefix}_a_db_0 [figure $ota ota${index}_dc gain_db]
     foreach level $levels {

@@ -82,16 +82,22 @@ proc ota_gain {points voltage} {
     return [expr {10.0 ** ($db / 20.0)}]
 }
 
-proc integrate {params prefix x step} {
+# One phase 2: charge and output before, charge and output after
+proc integrate {params prefix charge step} {
     set gain [dict get $params ${prefix}_gain]
-    set pole [dict get $params ${prefix}_pole]
-    set k [expr {1.0 + $gain * (1.0 + [dict get $params ${prefix}_share])}]
+    set share [dict get $params ${prefix}_share]
     set points [table $params $prefix]
     set rest [ota_gain $points 0.0]
-    set a [ota_gain $points [expr {$pole * $x + $gain * $step}]]
-    set leak [expr {(1.0 - $pole) * $rest / $a}]
-    set charge_gain [expr {$gain * (1.0 - $k / $a) / (1.0 - $k / $rest)}]
-    return [expr {(1.0 - $leak) * $x + $charge_gain * $step}]
+    set transfer [expr {$gain / (1.0 - $gain * (1.0 + $share) / $rest)}]
+    set leak [expr {$transfer * (1.0 + $share)}]
+    set total [expr {$charge + $transfer * $step}]
+    set x [expr {$total / (1.0 + $leak / $rest)}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set a [ota_gain $points $x]
+        set x [expr {$total / ((1.0 + 1.0 / $a) / (1.0 + 1.0 / $rest) + $leak / $a)}]
+    }
+    set a [ota_gain $points $x]
+    return [list [expr {$x * (1.0 + 1.0 / $a) / (1.0 + 1.0 / $rest)}] $x]
 }
 
 proc reference {path cycles dc amplitude} {
@@ -101,6 +107,8 @@ proc reference {path cycles dc amplitude} {
     set pi 3.14159265358979323846
     set x1 0.0
     set x2 0.0
+    set q1 0.0
+    set q2 0.0
     set bits {}
     set peak1 0.0
     set peak2 0.0
@@ -111,8 +119,8 @@ proc reference {path cycles dc amplitude} {
         set peak1 [expr {max($peak1, abs($x1))}]
         set peak2 [expr {max($peak2, abs($x2))}]
         set feedback [expr {$vref * $y}]
-        set next [integrate $params int1 $x1 [expr {$u + 0.0 - $feedback}]]
-        set x2 [integrate $params int2 $x2 [expr {$x1 + 0.0 - $feedback}]]
+        lassign [integrate $params int1 $q1 [expr {$u + 0.0 - $feedback}]] q1 next
+        lassign [integrate $params int2 $q2 [expr {$x1 + 0.0 - $feedback}]] q2 x2
         set x1 $next
     }
     set peak1 [expr {max($peak1, abs($x1))}]
@@ -140,7 +148,7 @@ foreach {dc low high} {0.1 153 154 0 127 129 -0.1 102 103} {
 }
 
 # EQUATIONS AGAINST THE REFERENCE
-# Low OTA gain, leak, charge sharing and an offset, so every term of the step counts.
+# Low OTA gain, charge sharing and an offset, so every term of the step counts.
 
 set low_gain [file join $cases low_gain.txt]
 foreach {dc cycles} {0.1 288 -0.3 288} {
@@ -201,7 +209,7 @@ check other_seed_other_stream [expr {[lindex $streams 0] ne [lindex $streams 2]}
 
 foreach {name path word} [list \
     no_int2 [file join $cases no_int2.txt] int2_gain \
-    garbled [file join $cases garbled.txt] int1_pole \
+    garbled [file join $cases garbled.txt] int1_share \
     missing_one [variant missing_one ideal.txt {^comp_offset_mv = 0\n} ""] comp_offset_mv \
     repeated [variant repeated ideal.txt {^int2_share = 0$} "int2_share = 0\nint2_share = 0.01"] int2_share \
     unknown [variant unknown ideal.txt {^vref = 0.5$} "vref = 0.5\nint3_gain = 0.5"] int3_gain \
@@ -211,7 +219,7 @@ foreach {name path word} [list \
     no_value [variant no_value ideal.txt {^int1_share = 0$} "int1_share ="] int1_share \
     no_equals [variant no_equals ideal.txt {^int1_share = 0$} "int1_share 0"] "int1_share 0" \
     low_ota_gain [variant low_ota_gain ideal.txt {^int1_a_db_0 = 160$} "int1_a_db_0 = 3"] int1_a_db_0 \
-    leak_above_one [variant leak_above_one leaky.txt {^int2_a_db_p750 = 160$} "int2_a_db_p750 = 130"] int2_a_db_p750] {
+    too_low_to_hold [variant too_low_to_hold leaky.txt {^int2_a_db_p750 = 14$} "int2_a_db_p750 = 6"] int2_a_db_p750] {
     lassign [run -params $path -folder $scratch/bad -mode density] status output
     check "fails_on_$name" [expr {$status != 0 && [string first $word $output] >= 0}] $output
 }

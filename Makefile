@@ -7,7 +7,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim layout layout-plot test model-test uc1 ctrl-sim ctrl-flow overlap robust crossed crossed-runs clean
+.PHONY: all setup netlists cosim layout layout-plot plots test model-test uc1 ctrl-sim ctrl-flow overlap robust crossed crossed-runs clean
 
 all: netlists cosim layout
 
@@ -70,6 +70,10 @@ build/layout/int1.gds: layout/int1.tcl layout/extblock.py
 	@! grep -i 'error' build/layout/int1.log || { rm -f $@; exit 1; }
 	@test -s $@ || { cat build/layout/int1.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The datasheet's curves come from the model bench of a whole signoff run.
+plots: setup
+	python3 scripts/datasheet_plots.py --run build/signoff/emmsd --out doc
 
 # The picture is committed, so it is remade by hand after a change of the drawing.
 layout-plot: build/layout/int1.gds

@@ -6,7 +6,7 @@ if command -v apt-get >/dev/null && [ "$(id -u)" -eq 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make tcl >/dev/null
 fi
-python3 -m pip install --quiet --disable-pip-version-check numpy
+python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib
 
 missing=0
 for tool in xschem ngspice iverilog vvp tclsh magic klayout signoff openroad sta yosys make; do

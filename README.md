@@ -3,8 +3,8 @@
 emmsd is a second-order switched-capacitor delta-sigma modulator for the voltage
 and current telemetry channel of a power-management chip, on IHP SG13G2 (sg13_lv
 MOS, cap_cmim, rppd). It converts a differential input at a 1.024 MHz clock into a
-1-bit stream, aiming at 70 dB SNDR in a 4 kHz band (OSR 128) from 1.14 to 1.32 V and
--40 to 125 C, on 30 µA or less. A test controller shorts the input to common mode,
+1-bit stream with at least 70 dB SNDR in a 4 kHz band (OSR 128) from 1.14 to 1.32 V
+and -40 to 125 C, on 30 µA or less. A test controller shorts the input to common mode,
 counts the stream and raises a pass flag, so a tester needs no trim and no analog
 instrument.
 
@@ -12,7 +12,11 @@ The loop is a Boser-Wooley modulator: two fully differential bottom-plate
 integrators of gain 0.5 (Ci = 2 Cs) and a 1-bit quantizer whose decision picks the
 reference of both integrators. Each integrator is described by the leaky-integrator
 model of Morizio et al., "14-bit 2.2-MS/s Sigma-Delta ADC's", Section III
-(see [doc/leaky_integrator.rst](doc/leaky_integrator.rst)).
+(see [doc/leaky_integrator.rst](doc/leaky_integrator.rst)). A real-number
+SystemVerilog model of the loop takes each integrator's gain, leak and charge
+sharing from block simulations at the same corner and gives the SNDR
+([doc/model.rst](doc/model.rst)). The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
             TEST
@@ -34,19 +38,19 @@ model of Morizio et al., "14-bit 2.2-MS/s Sigma-Delta ADC's", Section III
 
 Integrator 1 is drawn, and its extracted netlist (capacitance only) stands for it
 in every bench that holds it; the other blocks are transistor-level schematics
-with estimated wire loads, and the real-number model is not built. The rows that
-the specification marks "(extracted)" are judged on that netlist, although
-signoff labels every row "met on the schematic" because the rest of each bench is
-schematic. The run that made each figure is named beside it.
+with estimated wire loads. The SNDR comes from the real-number model, whose
+parameters come from the model bench's own block simulations at that corner
+(integrator 1 extracted). The rows that the specification marks "(extracted)" are
+judged on the extracted netlist, although signoff labels every analog row "met on
+the schematic" because the rest of each bench is schematic.
 
-The table is `spec/table.md` of a whole `.ci/run` on a clean clone of this tree's
-last code commit (`signoff run signoff/emmsd.toml`, mismatch where a row has
-samples). Every uc1, uc2 and offset record of that run completed. The same run
-gave `SIGNOFF PASS` for `signoff/int1.toml`.
+The table is `spec/table.md` of a whole `signoff run signoff/emmsd.toml` on this
+tree's code (SIGNOFF PASS, faults 4 of 4). Every uc1, uc2 and offset record of
+that run completed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 |  | dB |  |  |  | not measured |
+| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.422 | met on the schematic |
 | integrator-1 OTA DC gain (extracted) | at least 50 | 57.1 | dB | ss_cold temp=125 | 57.1 | 64.603 | met on the schematic |
 | integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.024869 | % | ss_cold temp=-40 | 0.0017414 | 0.024869 | met on the schematic |
 | integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49898 |  | ss_cold temp=125 sample 4 | 0.49898 | 0.50048 | met on the schematic |
@@ -57,38 +61,40 @@ gave `SIGNOFF PASS` for `signoff/int1.toml`.
 | OTA differential loop phase margin in its integrator's feedback network, worst of both integrators | at least 60 | 67.362 | deg | ff_hot temp=125 | 67.362 | 73.293 | met on the schematic |
 | OTA common-mode feedback loop phase margin, worst of both integrators | at least 45 | 63.002 | deg | ff_hot temp=-40 | 63.002 | 82.052 | met on the schematic |
 | bias current 20 us after a 10 us supply ramp from 0 V, over its value when started by force | at least 0.95, at most 1.05 | 1 |  | tt temp=125 | 1 | 1 | met on the schematic |
-| model ones density less the transistors', use case 1, absolute | at most 0.01 |  |  |  |  |  | not measured |
-| failed checks of the controller's self-checking testbench and reset test, an unknown output counting as one | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route violations of the controller in the kit's stock flow | at most 0 |  |  |  |  |  | not measured |
-| SNDR at -6 dBFS, 1 kHz (model) | at least 76 |  | dB |  |  |  | not measured (stretch) |
+| model ones density less the transistors', use case 1, absolute | at most 0.01 | 0 |  | tt | 0 | 0 | met on the schematic |
+| failed checks of the controller's self-checking testbench and reset test, an unknown output counting as one | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 398.23 | ns | tt | 398.23 | 398.23 | met |
+| worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
+| detailed-route violations of the controller in the kit's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.422 | missed on the schematic (stretch) |
 | input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.97902 | mV | tt, sigma of 20 samples | 0.97902 | 0.97902 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest; the aim of 46 dB at swing is not reached) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
-| OTA gain against differential output | printed as `av_db_p100` to `av_db_p750` and `av_db_m*` at every corner; at ss, 125 C 56.4 dB at 0.4 V, 43.4 dB at 0.6 V, 29.1 dB at 0.75 V | extracted, the same run |
+| SNDR at -6 dBFS by corner | 77.7 and 74.2 dB at tt (-40 C, 125 C), 76.3 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 76.2 dB at tt, 27 C | model, the signoff run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` |
+| Stretch SNDR of 76 dB | missed at three of six cases, worst 72.2 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
+| Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
+| Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
+| OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
+| OTA gain against differential output | printed as `av_db_p100` to `av_db_p750` and `av_db_m*` at every corner; at ss, 125 C 56.4 dB at 0.4 V, 43.4 dB at 0.6 V, 29.1 dB at 0.75 V; plotted in doc/ota1_gain.png | extracted, the same run |
 | Non-overlap, least at ff, 1.32 V, -40 C | 2.43 ns (at least 2) | schematic, `make overlap`, doc/results/overlap.txt |
 | Non-overlap, most at ss, 1.14 V, 125 C | 12.39 ns (at most 15) | schematic, `make overlap` |
 | Early lead | 1.10 to 2.69 ns | schematic, `make overlap` |
 | Clock generator | 46 transistors, no resistor or capacitor; 1.15 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
 | Comparator decision at 0.25 mV overdrive | 9.3 ns at tt, 12.0 ns at ss_cold, 8.6 ns at ff_hot | schematic, `signoff sim ... comparator --corner C --samples 0` |
 | Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
-| Ones density, use case 1 | 153 of 256 (0.5977) at tt and ss_cold, 154 (0.6016) at ff_hot | extracted int1, CI signoff run, uc1 samples 1 and 2 |
-| Ones density, use case 1, tt, no mismatch | 154 of 256 (0.6016), 20.75 µA | extracted int1, `make uc1` |
-| Analog supply current | 20.1 and 21.4 µA at tt (at most 30); 12.8 and 13.9 µA at ss_cold; 34.8 and 36.3 µA at ff_hot | extracted int1, CI signoff run, uc1 |
-| Summing-node common modes, use case 1 | 0.299 V (int1) and 0.230 to 0.303 V (int2) at tt; 0.284 to 0.285 and 0.256 to 0.320 V at ss_cold; 0.330 and 0.171 to 0.274 V at ff_hot | extracted int1, CI signoff run, uc1 |
-| Test count, use case 2 | 128 in all six runs, pass and done high, equal to the bench's own count of DOUT | extracted int1, CI signoff run, uc2 at every corner |
-| Input-referred offset | -2.23 to +1.72 mV over 20 samples, sigma 0.98 mV | extracted int1, CI signoff run, offset at tt |
+| Ones density, use case 1 | 153 of 256 (0.5977) at tt and ss_cold, 154 (0.6016) at ff_hot | extracted int1, signoff run, uc1 samples 1 and 2 |
+| Analog supply current | 20.1 and 21.4 µA at tt (at most 30); 12.8 and 13.9 µA at ss_cold; 34.8 and 36.3 µA at ff_hot | extracted int1, signoff run, uc1 |
+| Test count, use case 2 | 128 in all six runs, pass and done high, equal to the bench's own count of DOUT | extracted int1, signoff run, uc2 at every corner |
+| Input-referred offset | -2.23 to +1.72 mV over 20 samples, sigma 0.98 mV | extracted int1, signoff run, offset at tt |
+| Controller | 0 failed checks of 44,124 (testbench) and 290 (reset test); 219 cells, 121.6 × 121.6 µm die; setup slack 398.2 ns and hold slack 0.125 ns, worst of slow and fast with a 5 % derate; no route violation | RTL in Icarus and routed layout with OpenRCX parasitics, `ctrl_sim` and `ctrl_flow` in the signoff run (doc/controller.rst) |
+| Planted faults | bias_ib1_width caught by ota1_gain and, as bias_ib1_width_model, by the model's SNDR (57 to 64 dB); bias_ib1_half_unit caught by int1_settling; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the signoff runs' fault checks |
 | Short records that run through | 24 of 24 (9 of 24 on the first circuit) | extracted int1, `make robust`, doc/results/robust.txt |
 | Block rows at ten crossed corners | all 90 checks hold; OTA gain at ±0.343 V a side down to 32.1 dB at 1.14 V, 125 C | extracted int1, `make crossed`, doc/results/crossed.txt |
-| SNDR at -6 dBFS | not built: the real-number model comes later | |
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. This tree closes with
-`SIGNOFF OPEN`: every item that is not met or not built stands in
+Only `SIGNOFF PASS` from `signoff run` is signed off. Whatever is not met stands in
 [signoff/pending](signoff/pending), which CI prints.
 
 ## Use
@@ -106,9 +112,20 @@ the machine.
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
-ngspice's d_cosim and runs the measurement tests. CI (`.ci/run`) then runs
-`signoff run` whole on every configuration in `signoff/` and prints the pending
-list.
+ngspice's d_cosim, draws integrator 1, and runs the project's own tests (the
+measurement scripts, the model and its spectrum, and the controller's bench and
+flow parsers). CI (`.ci/run`) then runs `signoff run` whole on every configuration
+in `signoff/` and prints the pending list.
+
+Other targets, for work on the design:
+
+| Target | What it does |
+|---|---|
+| `make model-test` | the model's and the spectrum's tests alone |
+| `make ctrl-sim`, `make ctrl-flow` | the controller's testbench and reset test in Icarus; its stock OpenROAD flow with slack at the slow and fast Liberty corners |
+| `make plots` | the datasheet's curves from the model bench of a whole signoff run |
+| `make overlap`, `make robust`, `make crossed`, `make dc_range` | recorded runs, written to doc/results |
+| `make layout`, `make layout-plot` | integrator 1's GDS and its picture |
 
 ## Tools
 
@@ -117,8 +134,10 @@ list.
 | `signoff` | the project's sign-off command; it judges the benches against the locked limits in `signoff/emmsd.limits.toml`. The project needs it and does not test it |
 | ngspice 45 | all benches, with the kit's PSP models through OSDI; the controller runs in d_cosim on Icarus |
 | xschem | leaf-cell entry and netlisting |
-| Icarus Verilog | the controller inside the uc2 bench |
-| tclsh, Python 3 with numpy | counting DOUT (`scripts/count_ones.tcl`), fitting the leaky integrator (`scripts/leaky_fit.py`), tallying the recorded runs (`scripts/robust.tcl`, `scripts/crossed.tcl`) |
+| Icarus Verilog | the controller inside the uc2 bench, its testbench and reset test, and the real-number model (`model/`) |
+| OpenROAD flow scripts, OpenROAD, Yosys | the controller's stock flow on sg13g2_stdcell and its timing at both Liberty corners (`scripts/ctrl_flow.tcl`) |
+| tclsh, Python 3 with numpy | counting DOUT (`scripts/count_ones.tcl`), fitting the leaky integrator (`scripts/leaky_fit.py`), the model bench (`scripts/model_bench.tcl`) and runner (`scripts/model.tcl`), the spectrum (`scripts/sndr.py`), tallying the recorded runs (`scripts/robust.tcl`, `scripts/crossed.tcl`) |
+| matplotlib | the datasheet's curves (`scripts/datasheet_plots.py`) |
 | Magic | drawing integrator 1 (`layout/int1.tcl`) and, inside `signoff`, its extraction |
 | KLayout (Python module) | adding EXTBlock to Magic's rppd (`layout/extblock.py`) and the layout picture (`layout/plot.py`); inside `signoff`, the kit's DRC deck |
 | Netgen | LVS, inside `signoff` |
@@ -221,8 +240,10 @@ passives; the first circuit took 14 to 18 minutes a record.
 | layout/ | the Magic script that draws integrator 1, and its GDS helpers |
 | corners/ | corner definitions of the crossed-corner runs, for `signoff sim` only |
 | rtl/ | the test controller |
+| model/ | the real-number model of the loop |
+| flow/ | the controller's flow configuration and constraints |
 | benches/ | ngspice decks, their shared fixtures, the d_cosim wrapper |
 | scripts/ | measurement scripts and set-up |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, leaky-integrator parameters, the layout picture, recorded runs in doc/results |
+| doc/ | datasheet, design review, design notes, leaky-integrator parameters, the model, the controller, plots, recorded runs in doc/results |
 | tests/ | tests of the measurement scripts; tests/cases holds inputs written here, tests/faults the planted faults |

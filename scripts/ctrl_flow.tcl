@@ -1,4 +1,4 @@
-# Runs the controller through the stock ORFS flow and times the routed design at the slow and fast corners
+source [file join [file dirname [info script]] options.tcl]
 
 proc fail {message} {
     puts stderr "ctrl_flow: $message"
@@ -120,13 +120,7 @@ proc run_flow {folder} {
 
 proc main {argv} {
     global env
-    set options [dict create folder "" run 1]
-    if {[llength $argv] % 2} {fail "usage: ctrl_flow.tcl ?-folder DIR? ?-run 0?"}
-    foreach {key value} $argv {
-        set key [string range $key 1 end]
-        if {![dict exists $options $key]} {fail "unknown option -$key"}
-        dict set options $key $value
-    }
+    set options [read_options $argv {folder "" run 1} "usage: ctrl_flow.tcl ?-folder DIR? ?-run 0?"]
     dict with options {}
     if {$folder eq ""} {
         set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/ctrl_flow"}]

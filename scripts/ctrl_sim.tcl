@@ -1,4 +1,4 @@
-# Compiles and runs the controller's testbench and reset test in Icarus and prints their failed checks
+source [file join [file dirname [info script]] options.tcl]
 
 proc fail {message} {
     puts stderr "ctrl_sim: $message"
@@ -24,13 +24,7 @@ proc failures_in {log name} {
 
 proc main {argv} {
     global env
-    set options [dict create folder "" run 1]
-    if {[llength $argv] % 2} {fail "usage: ctrl_sim.tcl ?-folder DIR? ?-run 0?"}
-    foreach {key value} $argv {
-        set key [string range $key 1 end]
-        if {![dict exists $options $key]} {fail "unknown option -$key"}
-        dict set options $key $value
-    }
+    set options [read_options $argv {folder "" run 1} "usage: ctrl_sim.tcl ?-folder DIR? ?-run 0?"]
     dict with options {}
     if {$folder eq ""} {
         set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "build/ctrl_sim"}]

@@ -1,7 +1,8 @@
 import os
-import subprocess
 import sys
 import tempfile
+
+from check import Suite, run_script
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(os.path.dirname(HERE), "scripts", "leaky_fit.py")
@@ -39,28 +40,12 @@ def write_record(path, pole, gain, offset, cycles=40, swap_decision=False, state
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stdout + result.stderr
+    return run_script(SCRIPT, *arguments)
 
 
 def main():
-    passed = failed = 0
-    expected_misses = set()
-
-    def check(name, condition, detail=""):
-        nonlocal passed, failed
-        if condition:
-            passed += 1
-            print(f"ok    {name}")
-        elif name in expected_misses:
-            print(f"miss  {name} (listed) {detail}")
-        else:
-            failed += 1
-            print(f"FAIL  {name} {detail}")
+    suite = Suite("leaky_fit")
+    check = suite.check
 
     with tempfile.TemporaryDirectory() as scratch:
         record = os.path.join(scratch, "record.txt")
@@ -107,8 +92,7 @@ def main():
             status, _, text = run("--file", os.path.join(CASES, case))
             check(f"fails_on_{case}", status != 0, text)
 
-    print(f"leaky_fit: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return suite.finish()
 
 
 if __name__ == "__main__":

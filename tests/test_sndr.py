@@ -1,10 +1,11 @@
 import math
 import os
-import subprocess
 import sys
 import tempfile
 
 import numpy
+
+from check import Suite, run_script
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(os.path.dirname(HERE), "scripts", "sndr.py")
@@ -47,28 +48,12 @@ def second_order_loop(signal):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stdout + result.stderr
+    return run_script(SCRIPT, *arguments)
 
 
 def main():
-    passed = failed = 0
-    expected_misses = set()
-
-    def check(name, condition, detail=""):
-        nonlocal passed, failed
-        if condition:
-            passed += 1
-            print(f"ok    {name}")
-        elif name in expected_misses:
-            print(f"miss  {name} (listed) {detail}")
-        else:
-            failed += 1
-            print(f"FAIL  {name} {detail}")
+    suite = Suite("sndr")
+    check = suite.check
 
     with tempfile.TemporaryDirectory() as scratch:
         stream = os.path.join(scratch, "bits.txt")
@@ -178,8 +163,7 @@ def main():
                 status, _, text = run(os.path.join(CASES, case), *mode)
                 check(f"fails_on_{case}{'_density' if mode else ''}", status != 0, text)
 
-    print(f"sndr: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return suite.finish()
 
 
 if __name__ == "__main__":

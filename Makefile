@@ -7,7 +7,7 @@ CONFIG := signoff/emmsd.toml
 
 COSIM := build/ctrl/emmsd_ctrl_cosim
 
-.PHONY: all setup netlists cosim layout layout-plot test uc1 overlap robust crossed crossed-runs clean
+.PHONY: all setup netlists cosim layout layout-plot test uc1 overlap robust dc_range crossed crossed-runs clean
 
 all: netlists cosim layout
 
@@ -83,6 +83,21 @@ robust: setup netlists
 	{ echo "# make robust: short uc1 records, schematic with integrator 1 extracted, tree $(TREE), $$(date -u +%Y-%m-%d)"; \
 	  tclsh scripts/robust.tcl; \
 	} 2>&1 | tee doc/results/robust.txt
+
+# uc1 at the end of the specified DC range, 0.40 V against the 0.5 V reference,
+# at ss with 1.14 V and 125 C, where both integrators clip. The count is judged
+# against (1+u)/2 of 256 cycles, and the record is kept whatever it shows.
+DC_RANGE_INPUT := 0.4
+
+dc_range: setup netlists layout
+	@mkdir -p build doc/results
+	@{ echo "# make dc_range: signoff sim $(CONFIG) uc1 --corner ss_cold --at temp=125 --at vind=$(DC_RANGE_INPUT) --samples 0, schematic with integrator 1 extracted, tree $(TREE), $$(date -u +%Y-%m-%d)"; \
+	  signoff sim $(CONFIG) uc1 --corner ss_cold --at temp=125 --at vind=$(DC_RANGE_INPUT) --samples 0 \
+	    --out build/dc_range > build/dc_range.log 2>&1; sim=$$?; \
+	  cat build/dc_range.log; \
+	  tclsh scripts/dc_range.tcl -log build/dc_range.log -input $(DC_RANGE_INPUT) -reference 0.5 -cycles 256; \
+	  figures=$$?; [ $$sim -eq 0 ] && [ $$figures -eq 0 ]; \
+	} > doc/results/dc_range.txt 2>&1; status=$$?; cat doc/results/dc_range.txt; exit $$status
 
 # CROSSED CORNERS
 # The shortest bench of each analog block at every case of corners/crossed.toml.

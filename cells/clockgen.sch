@@ -48,7 +48,7 @@ C {lab_pin.sym} 740 0 0 1 {name=l16 lab=VSS}
 T {minimum} 680 50 0 0 0.2 0.2 {}
 T {PHASE 1 ENABLE AND DELAY} -60 290 0 0 0.5 0.5 {}
 T {Each enable passes its clock through a long PMOS gated by the other late phase instead of a series stack, so no node sits between two off devices and the DC solution converges at ss, -40 C without a nodeset.} -60 200 0 0 0.25 0.25 {}
-T {The lead comes from two skewed inverters that drive only gates, so it does not move with the line loads. Only their turn-off edges are slow, so the late lines turn on with the early ones.} -60 240 0 0 0.25 0.25 {}
+T {The lead comes from two skewed inverters into MOS capacitors tied to the rails, so it does not move with the line loads and no switching gate couples into a delay node. Only their turn-off edges are slow, so the late lines turn on with the early ones.} -60 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5 l=3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=CLK}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=P2}
@@ -67,30 +67,30 @@ C {lab_pin.sym} 460 400 0 0 {name=l26 lab=P2}
 C {lab_pin.sym} 500 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 500 400 0 1 {name=l28 lab=VSS}
 T {holds off in phase 2} 440 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M8 l=2.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 370 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 700 400 0 0 {name=l30 lab=ENABLE1}
 C {lab_pin.sym} 740 430 0 1 {name=l31 lab=DELAY1B}
 C {lab_pin.sym} 740 400 0 1 {name=l32 lab=VDD}
-T {L=2.5u: slow rise} 680 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak: slow rise into the capacitor} 680 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=M9 l=0.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 370 0 1 {name=l33 lab=DELAY1B}
 C {lab_pin.sym} 940 400 0 0 {name=l34 lab=ENABLE1}
 C {lab_pin.sym} 980 430 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 980 400 0 1 {name=l36 lab=VSS}
-T {fast fall} 920 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=0.8u: its gate loads the enable for the gap} 920 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=M10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=DELAY1B}
 C {lab_pin.sym} 1220 430 0 1 {name=l39 lab=DELAY1}
 C {lab_pin.sym} 1220 400 0 1 {name=l40 lab=VDD}
-T {fast rise} 1160 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M11 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast rise into the capacitor} 1160 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l41 lab=DELAY1}
 C {lab_pin.sym} 1420 400 0 0 {name=l42 lab=DELAY1B}
 C {lab_pin.sym} 1460 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1460 400 0 1 {name=l44 lab=VSS}
-T {L=2.5u: slow fall} 1400 450 0 0 0.2 0.2 {}
+T {minimum: slow fall from the capacitor} 1400 450 0 0 0.2 0.2 {}
 T {PHASE 1 DRIVERS} -60 590 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=M12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l45 lab=VDD}
@@ -159,30 +159,30 @@ C {lab_pin.sym} 460 1000 0 0 {name=l86 lab=P1}
 C {lab_pin.sym} 500 1030 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 500 1000 0 1 {name=l88 lab=VSS}
 T {holds off in phase 1} 440 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=M23 l=2.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 970 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 700 1000 0 0 {name=l90 lab=ENABLE2}
 C {lab_pin.sym} 740 1030 0 1 {name=l91 lab=DELAY2B}
 C {lab_pin.sym} 740 1000 0 1 {name=l92 lab=VDD}
-T {L=2.5u: slow rise} 680 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak: slow rise into the capacitor} 680 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1000 0 0 {name=M24 l=0.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 970 0 1 {name=l93 lab=DELAY2B}
 C {lab_pin.sym} 940 1000 0 0 {name=l94 lab=ENABLE2}
 C {lab_pin.sym} 980 1030 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 980 1000 0 1 {name=l96 lab=VSS}
-T {fast fall} 920 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {L=0.8u: its gate loads the enable for the gap} 920 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M25 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 1180 1000 0 0 {name=l98 lab=DELAY2B}
 C {lab_pin.sym} 1220 1030 0 1 {name=l99 lab=DELAY2}
 C {lab_pin.sym} 1220 1000 0 1 {name=l100 lab=VDD}
-T {fast rise} 1160 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=M26 l=2u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fast rise into the capacitor} 1160 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 1 {name=l101 lab=DELAY2}
 C {lab_pin.sym} 1420 1000 0 0 {name=l102 lab=DELAY2B}
 C {lab_pin.sym} 1460 1030 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1460 1000 0 1 {name=l104 lab=VSS}
-T {L=2u: three gates, same lead} 1400 1050 0 0 0.2 0.2 {}
+T {minimum: slow fall from the capacitor} 1400 1050 0 0 0.2 0.2 {}
 T {PHASE 2 EARLY DRIVERS} -60 1190 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M27 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l105 lab=VDD}
@@ -307,3 +307,27 @@ C {lab_pin.sym} 1660 2000 0 0 {name=l182 lab=P2B}
 C {lab_pin.sym} 1700 2030 0 1 {name=l183 lab=VSS}
 C {lab_pin.sym} 1700 2000 0 1 {name=l184 lab=VSS}
 T {minimum} 1640 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 400 0 0 {name=M47 l=2.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 1660 400 0 0 {name=l302 lab=DELAY1B}
+C {lab_pin.sym} 1700 430 0 1 {name=l303 lab=VDD}
+C {lab_pin.sym} 1700 400 0 1 {name=l304 lab=VDD}
+T {about 50 fF while low: the edge spans several steps} 1640 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 400 0 0 {name=M48 l=2.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 370 0 1 {name=l305 lab=VSS}
+C {lab_pin.sym} 1900 400 0 0 {name=l306 lab=DELAY1}
+C {lab_pin.sym} 1940 430 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 1940 400 0 1 {name=l308 lab=VSS}
+T {about 50 fF while high} 1880 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1000 0 0 {name=M49 l=2.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 1 {name=l309 lab=VDD}
+C {lab_pin.sym} 1660 1000 0 0 {name=l310 lab=DELAY2B}
+C {lab_pin.sym} 1700 1030 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 1700 1000 0 1 {name=l312 lab=VDD}
+T {about 50 fF while low: the edge spans several steps} 1640 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1000 0 0 {name=M50 l=2.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 970 0 1 {name=l313 lab=VSS}
+C {lab_pin.sym} 1900 1000 0 0 {name=l314 lab=DELAY2}
+C {lab_pin.sym} 1940 1030 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 1940 1000 0 1 {name=l316 lab=VSS}
+T {about 50 fF while high} 1880 1050 0 0 0.2 0.2 {}

@@ -9,7 +9,12 @@
 * The tolerance of the block benches doubles the points at each clock edge,
 * and the count needs far less. KLU's pivoting carries the solver through the
 * gaps where both plates of a sampling capacitor float.
-.options reltol=1e-3 klu
+* Below chgtol a charge's truncation error is bounded absolutely. At 100 fC the
+* few-fF gates of the clock generator and comparator no longer hold the steps
+* near each edge to 0.2 ns, while the phase lines, pads and integrator
+* capacitors keep their relative bound. The benches let the step grow to
+* 100 ns between edges and keep the 20 ns print step.
+.options reltol=1e-3 klu chgtol=100f
 
 * SUPPLIES
 * The supplies ramp up from zero and every transient starts with uic, because

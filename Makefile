@@ -78,10 +78,11 @@ overlap: setup netlists
 	} 2>&1 | tee doc/results/overlap.txt
 
 # Eight seeded records of 64 cycles at each corner; every one must run through.
+# JOBS caps the records run side by side, where the machine is shared.
 robust: setup netlists
 	@mkdir -p doc/results
 	{ echo "# make robust: short uc1 records, schematic with integrator 1 extracted, tree $(TREE), $$(date -u +%Y-%m-%d)"; \
-	  tclsh scripts/robust.tcl; \
+	  tclsh scripts/robust.tcl $(if $(JOBS),-jobs $(JOBS)); \
 	} 2>&1 | tee doc/results/robust.txt
 
 # uc1 at the end of the specified DC range, 0.40 V against the 0.5 V reference,

@@ -38,8 +38,8 @@ proc count_corner {folder corner samples length} {
 
 proc main {argv} {
     set options [dict create config signoff/emmsd.toml bench robust corners {tt ss_cold ff_hot} \
-        samples 8 length 62.5 folder "" run 1]
-    if {[llength $argv] % 2} {fail "usage: robust.tcl ?-corners LIST? ?-samples N? ?-folder DIR -run 0?"}
+        samples 8 length 62.5 folder "" run 1 jobs ""]
+    if {[llength $argv] % 2} {fail "usage: robust.tcl ?-corners LIST? ?-samples N? ?-jobs N? ?-folder DIR -run 0?"}
     foreach {key value} $argv {
         set key [string range $key 1 end]
         if {![dict exists $options $key]} {fail "unknown option -$key"}
@@ -47,6 +47,11 @@ proc main {argv} {
     }
     dict with options {}
     if {![string is integer -strict $samples] || $samples < 1} {fail "-samples needs a whole number"}
+    set parallel {}
+    if {$jobs ne ""} {
+        if {![string is integer -strict $jobs] || $jobs < 1} {fail "-jobs needs a whole number"}
+        set parallel [list -j $jobs]
+    }
     if {$folder eq ""} {
         set name [file rootname [file tail $config]]
         set folder build/signoff/$name.sim.$bench/spec/$bench
@@ -56,7 +61,7 @@ proc main {argv} {
     set total_done 0
     foreach corner $corners {
         if {$run} {
-            catch {exec signoff sim $config $bench --corner $corner --samples $samples 2>@1} output
+            catch {exec signoff sim $config $bench --corner $corner --samples $samples {*}$parallel 2>@1} output
             puts $output
         }
         lassign [count_corner $folder $corner $samples $length] done stopped

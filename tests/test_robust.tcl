@@ -32,6 +32,7 @@ foreach {name arguments} [list \
     missing_folder [list -folder $cases/none -samples 1] \
     fewer_runs [list -folder $cases/known -samples 5] \
     bad_samples [list -folder $cases/known -samples four] \
+    bad_jobs [list -folder $cases/known -samples 4 -jobs four] \
     bad_option [list -folder $cases/known -seed 3]] {
     lassign [run {*}$arguments] status output
     check "fails_on_$name" [expr {$status != 0}] $output

@@ -37,6 +37,11 @@ A longer print step broke the power-up
    read 154 ones and 19.063 µA with both steps, in 342 s against 376 s.
    *Fix*: the modulator benches keep the 20 ns print step. The 9 % saved is not
    worth a record that may stop.
+   *Later*: with the comparator and clock generator of today the records take a
+   maximum step of 100 ns (the fourth argument of ``tran``) and keep the 20 ns
+   print step. Every uc1 and uc2 record at the three corners and the 24 records
+   of ``make robust`` ran through the ramp with it. It saves 8 % of the Newton
+   iterations (60 µs of uc1 at ff_hot with chgtol at 50 fC: 35088 against 38100).
 
 Settling figure followed the print step
    *Symptom*: ``int1_step`` read 0.031 % at ss, -40 C, and 0.077 % once the
@@ -60,9 +65,9 @@ A larger chgtol stopped uc2 at ff_hot
    *Cause*: chgtol bounds the step's charge error absolutely, and the clock
    generator's gates hold a few fC. The step across the rise of P2 grew from
    170 to 450 ps, and the phase-2 delay chain switched within one step.
-   *Fix*: none yet. The fixture keeps the default chgtol, and one record still
-   takes about 6 minutes of one thread against 5. Keeping DELAY2B and DELAY2
-   inside the rails while ENABLE2 rises would let the larger chgtol in.
+   *Fix*: the clock generator's delay nodes drive MOS capacitors and stay inside
+   the rails (entry "Phase-2 delay chain switched within one step"), and the
+   fixture sets chgtol to 100 fC (entry "A record took more than 5 minutes").
 
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock
@@ -273,6 +278,48 @@ Early lead from the line drivers spread 2.8 times
    the early and late drivers are equal. Only their turn-off edges are slow, so
    the late lines turn on with the early ones. ``make overlap`` gives a lead of
    1.10 to 2.69 ns and a gap of 2.43 to 12.39 ns.
+
+Phase-2 delay chain switched within one step
+   *Symptom*: with chgtol at 50 fC the nominal uc2 record at ff_hot stopped with
+   NaN at 298.346 µs, 6 ns after a falling CLK edge. Rerun on the tree of that
+   trial (41e9f3b, integrator 1 still a schematic), it stops at the same instant.
+   In the last accepted step, 0.51 ns long, DELAY2 rose from -0.05 to 0.75 V and
+   P2 from 0 to 1.03 V, after DELAY2B had been pushed to 1.41 V while ENABLE2
+   crept up.
+   *Cause*: each delay node held 5 to 10 fF, mostly the gate of the next stage's
+   long device, and the channel of each long device coupled its input edge into
+   the node that it drove. In 40 µs of uc1 at ff_hot with chgtol at 50 fC
+   (extracted int1, schematic clock generator), DELAY2B swung from -124 to
+   1401 mV and DELAY1B went down to -218 mV. Such a node holds less charge than
+   chgtol, so the step control let the chain switch within one step while only
+   the slow ENABLE2 moved: DELAY2 changed by up to 1.18 V in one step. Newton
+   then solves nodes of a few fF over half a nanosecond, and one iterate far
+   outside the rails is enough for the kit's PSP model to return NaN (entry
+   "Records ended in NaN as phase 1 started").
+   *Tried* (clockgen bench at ff, 1.32 V, -40 C and ss, 1.14 V, 125 C):
+
+   - the long devices moved off the inputs as always-on series devices: the
+     delay nodes lost their load and a minimum device's overlap alone kicked
+     them to -350 mV, and with the load restored the enables had to be slowed
+     until ENABLE2 dipped to -208 mV;
+   - cap_cmim of 14 to 54 fF on the four delay nodes with shorter devices:
+     inside the rails within 12 mV, but the lead at ss, 125 C was 3.0 to 3.4
+     times that at ff, -40 C (0.96 to 3.25 ns with 24 fF), because the
+     capacitor corner then slows the delay nodes at ss as well.
+
+   *Fix*: each delay inverter drives a MOS capacitor tied to its rail, 2 by
+   2.3 µm and about 50 fF in the state that the node holds: PMOS on DELAY1B and
+   DELAY2B, NMOS on DELAY1 and DELAY2. Minimum devices make the slow edges and
+   wide ones the fast edges, and the pull-down of each B node is 1.2/0.8 µm so
+   that its gate still loads the enable and sets the gap. No switching gate
+   couples into a delay node any longer. The cell has 50 transistors.
+   *Result*: in the same uc1 run DELAY2B stays between -13 and 1357 mV and
+   DELAY1B between -7 and 1328 mV, and DELAY2 changes by 0.57 V at most in one
+   step. ``make overlap`` reads a gap of GAPMIN to GAPMAX ns and a lead of
+   LEADMIN to LEADMAX ns (before: 2.43 to 12.39 and 1.10 to 2.69 ns), and the cell
+   draws IDDTT µA at tt against 1.15 µA. The stopping record of the old tree runs
+   through with the new cell, which on a chaotic trajectory shows little by
+   itself. P2B and P2 still move by about 1 V within one step.
 
 Drawn core
 ----------

@@ -5,6 +5,11 @@ offset: input-referred offset from a short record of the modulator
 .param vind=0
 .include benches/modulator_fixture.spice
 
+* The offset is a balance of a few fC a cycle, and the fixture's chgtol of
+* 100 fC moved it by up to 1.4 mV at ff_hot, so this record keeps ngspice's
+* default of 10 fC.
+.options chgtol=1e-14
+
 vtm tms 0 0
 xtest test tms vdig 0 sg13g2_buf_1
 

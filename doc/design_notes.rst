@@ -37,11 +37,14 @@ A longer print step broke the power-up
    read 154 ones and 19.063 µA with both steps, in 342 s against 376 s.
    *Fix*: the modulator benches keep the 20 ns print step. The 9 % saved is not
    worth a record that may stop.
-   *Later*: with the comparator and clock generator of today the records take a
-   maximum step of 100 ns (the fourth argument of ``tran``) and keep the 20 ns
-   print step. Every uc1 and uc2 record at the three corners and the 24 records
-   of ``make robust`` ran through the ramp with it. It saves 8 % of the Newton
-   iterations (60 µs of uc1 at ff_hot with chgtol at 50 fC: 35088 against 38100).
+   *Later*: the records take a maximum step of 100 ns after power-up (the fourth
+   argument of ``tran``) and keep the 20 ns print step, which saves 13 % of the
+   Newton iterations (40 µs of uc1 at tt with chgtol at 100 fC: 18747 against
+   21571). With a plain ramp one of the 24 records of ``make robust`` (tt,
+   sample 1) stopped with NaN at 0.733 µs, as above. The supply ramp therefore
+   has a corner every 20 ns: each corner is a breakpoint, so the steps stay
+   under 20 ns while the gates turn on. That record then runs through, and so
+   do all 24 (doc/results/robust.txt).
 
 Settling figure followed the print step
    *Symptom*: ``int1_step`` read 0.031 % at ss, -40 C, and 0.077 % once the
@@ -68,6 +71,108 @@ A larger chgtol stopped uc2 at ff_hot
    *Fix*: the clock generator's delay nodes drive MOS capacitors and stay inside
    the rails (entry "Phase-2 delay chain switched within one step"), and the
    fixture sets chgtol to 100 fC (entry "A record took more than 5 minutes").
+
+A record took more than 5 minutes
+   *Symptom*: a 300-cycle uc1 or uc2 record took 6 to 8 minutes of one thread
+   with a few runs beside it, against 5 at every corner. uc1 took 9.3, 8.8 and
+   8.7 minutes at tt, ss_cold and ff_hot here, three records at a time beside
+   two or three other runs.
+   *Cause*: about 170 time points a cycle at 4.5 Newton iterations each, with 90 %
+   of the time in the devices' load. The points gather in the 20 ns after each
+   clock edge, where the default chgtol of 10 fC bounds the error of every
+   few-fF gate of the clock generator and comparator absolutely, and the 20 ns
+   print step caps the step between the edges.
+   *Attempts*: each row adds its change to the rows above. The minutes are the
+   user time of ``signoff sim signoff/emmsd.toml BENCH --corner C --samples 0``
+   (ngspice and signoff's own set-up), three records at a time, with the
+   machine's load average at their end. The iterations are those of the first
+   40 µs of uc1 at tt, which do not depend on the load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - uc1, tt / ss_cold / ff_hot (min)
+        - uc2, tt / ss_cold / ff_hot (min)
+        - Load
+        - Iterations
+      * - none (46-transistor clock generator)
+        - 9.3 / 8.8 / 8.7
+        - not run
+        - 5.5 to 6.0
+        - 39695
+      * - 1: delay capacitors in the clock generator, chgtol 50 fC
+        - 5.1 / 5.5 / 5.5
+        - 6.4 / 6.8 / 6.5
+        - 7.5 to 8.1
+        - 24871
+      * - 2: 100 ns maximum step
+        - 6.5 / 6.7 / 6.6
+        - 7.3 / 7.4 / 7.4
+        - 5.8 to 8.0
+        - 22406
+      * - 3: chgtol 100 fC
+        - 5.1 / 4.9 / 4.8
+        - 5.0 / 5.4 / 5.1
+        - 3.4 to 4.1
+        - 18747
+      * - 4: a corner every 20 ns on the supply ramp (final)
+        - 5.6 / 5.8 / 5.3
+        - 5.5 / 5.9 / 5.5
+        - 2.4 to 3.1
+        - 19837
+
+   The minutes move by a quarter with whatever else the host runs: the same
+   40 µs deck took 30.6 and 46.0 s of user time at two moments, and attempt 2
+   took longer than attempt 1 with fewer iterations. The corners of attempt 4
+   add under 1 % of a record's iterations. Also tried and not kept:
+
+   - clock edges shaped by tanh, without breakpoints: uc1 at ff_hot stopped
+     at 11.2 µs with "timestep too small";
+   - the count bits of uc2 held from the bridges until done: 0.3 % fewer
+     iterations;
+   - abstol of 100 pA or vntol of 10 µV: 3 % fewer each;
+   - ``bypass``: no change, because the OSDI devices ignore it;
+   - trtol of 10 and chgtol of 200 fC: 9 and 18 % fewer, not taken, because
+     each loosens the truncation bound further, and at 200 fC no node of the
+     clock generator or comparator keeps a relative bound.
+
+   *Result*: a record takes 4.8 to 5.9 minutes of one thread, 35 to 40 % less
+   than before, so the budget is met at some corners and missed at others by
+   the spread of the machine. It stays open (``record_cpu``). The figures move
+   within a count, and the supply by the clock generator's own 0.2 to 0.5 µA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Record
+        - tt
+        - ss_cold
+        - ff_hot
+      * - uc1 before
+        - 154 ones, 20.753 µA
+        - 154, 13.271 µA
+        - 153, 35.484 µA
+      * - uc1 after
+        - 153 ones, 21.008 µA
+        - 153, 13.467 µA
+        - 154, 35.999 µA
+      * - uc2 after (128 at every corner in the last CI run)
+        - 128, 21.043 µA
+        - 129, 13.516 µA
+        - 128, 36.038 µA
+      * - offset before
+        - -0.453 mV
+        - -0.377 mV
+        - -0.715 mV
+      * - offset after
+        - -0.480 mV
+        - -0.382 mV
+        - -0.697 mV
+
+   The offset record keeps the default chgtol: at 100 fC its figure read
+   -0.223, -0.219 and +0.096 mV, and with the old clock generator +0.682 mV at
+   ff_hot, while the 100 ns step alone left it unchanged.
 
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock
@@ -315,11 +420,40 @@ Phase-2 delay chain switched within one step
    couples into a delay node any longer. The cell has 50 transistors.
    *Result*: in the same uc1 run DELAY2B stays between -13 and 1357 mV and
    DELAY1B between -7 and 1328 mV, and DELAY2 changes by 0.57 V at most in one
-   step. ``make overlap`` reads a gap of GAPMIN to GAPMAX ns and a lead of
-   LEADMIN to LEADMAX ns (before: 2.43 to 12.39 and 1.10 to 2.69 ns), and the cell
-   draws IDDTT µA at tt against 1.15 µA. The stopping record of the old tree runs
-   through with the new cell, which on a chaotic trajectory shows little by
-   itself. P2B and P2 still move by about 1 V within one step.
+   step. At the final chgtol of 100 fC the figures are -12 to 1360 mV, -1 to
+   1325 mV and 0.80 V, against -122 to 1397 mV, -205 to 1397 mV and 1.26 V with
+   the old cell. ``make overlap`` reads a gap of 2.27 to 12.61 ns and a lead of
+   1.11 to 2.40 ns (before: 2.43 to 12.39 and 1.10 to 2.69 ns), and the cell
+   draws 1.39 µA at tt against 1.15 µA. The clockgen bench at the three corners
+   (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gap, before (ns)
+        - Gap, after (ns)
+        - Lead, before (ns)
+        - Lead, after (ns)
+      * - tt
+        - 3.76 to 8.09
+        - 3.43 to 8.27
+        - 1.59 to 1.73
+        - 1.57 to 1.67
+      * - ss_cold
+        - 4.35 to 9.52
+        - 3.86 to 10.51
+        - 1.44 to 1.78
+        - 1.85 to 2.12
+      * - ff_hot
+        - 3.03 to 7.46
+        - 3.31 to 6.89
+        - 1.86 to 2.05
+        - 1.30 to 1.46
+
+   The stopping uc2 record of the old tree runs through with the new cell
+   (count 128), which on a chaotic trajectory shows little by itself. P2B and P2
+   still move by about 1 V within one step.
 
 Drawn core
 ----------

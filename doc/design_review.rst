@@ -152,12 +152,14 @@ to 25 come from the crossed-corner runs.
        budget of 5, so the locked rows cannot fit CI on 8 cores, nor on 2.
      - major
      - The clock generator cut from 86 transistors and four RC lines to 46
-       transistors. A 100 ns print step saved 9 % more but broke the power-up,
-       so the benches keep 20 ns. uc2 halved by ``set xtrtol=7`` (ngspice
-       tightens trtol whenever an XSPICE device is present). A 50 fC chgtol
-       cut a third more but stopped uc2 at ff_hot in the clock generator.
-     - Run times in the README; ``record_cpu`` in signoff/pending
-     - open (about 6 minutes a record)
+       transistors. uc2 halved by ``set xtrtol=7`` (ngspice tightens trtol
+       whenever an XSPICE device is present). The clock generator's delay nodes
+       drive MOS capacitors, so they stay inside the rails and no longer switch
+       within one step, and the records then run at chgtol 100 fC with a 100 ns
+       maximum step after a finely stepped supply ramp.
+     - Attempts and figures in the design notes ("A record took more than 5
+       minutes"); ``record_cpu`` in signoff/pending
+     - open (4.8 to 5.9 minutes a record)
    * - 14
      - ``ota1_dc`` reads 36.4 dB at ±0.343 V a side at ss, 1.14 V, 125 C (56.9 dB
        at rest), where the plan expected 40 to 46 dB, so integrator 1's leak

@@ -387,7 +387,9 @@ Early lead from the line drivers spread 2.8 times
 Phase-2 delay chain switched within one step
    *Symptom*: with chgtol at 50 fC the nominal uc2 record at ff_hot stopped with
    NaN at 298.346 µs, 6 ns after a falling CLK edge. Rerun on the tree of that
-   trial (41e9f3b, integrator 1 still a schematic), it stops at the same instant.
+   trial (41e9f3b, integrator 1 still a schematic), it stops at the same instant,
+   while on the tree before this fix (extracted int1, old cell, chgtol at
+   50 fC) the same record ran through with a count of 128.
    In the last accepted step, 0.51 ns long, DELAY2 rose from -0.05 to 0.75 V and
    P2 from 0 to 1.03 V, after DELAY2B had been pushed to 1.41 V while ENABLE2
    crept up.

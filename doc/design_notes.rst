@@ -37,6 +37,14 @@ A longer print step broke the power-up
    read 154 ones and 19.063 µA with both steps, in 342 s against 376 s.
    *Fix*: the modulator benches keep the 20 ns print step. The 9 % saved is not
    worth a record that may stop.
+   *Later*: the records take a maximum step of 100 ns after power-up (the fourth
+   argument of ``tran``) and keep the 20 ns print step, which saves 13 % of the
+   Newton iterations (40 µs of uc1 at tt with chgtol at 100 fC: 18747 against
+   21571). With a plain ramp one of the 24 records of ``make robust`` (tt,
+   sample 1) stopped with NaN at 0.733 µs, as above. The supply ramp therefore
+   has a corner every 20 ns: each corner is a breakpoint, so the steps stay
+   under 20 ns while the gates turn on. That record then runs through, and so
+   do all 24 (doc/results/robust.txt).
 
 Settling figure followed the print step
    *Symptom*: ``int1_step`` read 0.031 % at ss, -40 C, and 0.077 % once the
@@ -60,9 +68,111 @@ A larger chgtol stopped uc2 at ff_hot
    *Cause*: chgtol bounds the step's charge error absolutely, and the clock
    generator's gates hold a few fC. The step across the rise of P2 grew from
    170 to 450 ps, and the phase-2 delay chain switched within one step.
-   *Fix*: none yet. The fixture keeps the default chgtol, and one record still
-   takes about 6 minutes of one thread against 5. Keeping DELAY2B and DELAY2
-   inside the rails while ENABLE2 rises would let the larger chgtol in.
+   *Fix*: the clock generator's delay nodes drive MOS capacitors and stay inside
+   the rails (entry "Phase-2 delay chain switched within one step"), and the
+   fixture sets chgtol to 100 fC (entry "A record took more than 5 minutes").
+
+A record took more than 5 minutes
+   *Symptom*: a 300-cycle uc1 or uc2 record took 6 to 8 minutes of one thread
+   with a few runs beside it, against 5 at every corner. uc1 took 9.3, 8.8 and
+   8.7 minutes at tt, ss_cold and ff_hot here, three records at a time beside
+   two or three other runs.
+   *Cause*: about 170 time points a cycle at 4.5 Newton iterations each, with 90 %
+   of the time in the devices' load. The points gather in the 20 ns after each
+   clock edge, where the default chgtol of 10 fC bounds the error of every
+   few-fF gate of the clock generator and comparator absolutely, and the 20 ns
+   print step caps the step between the edges.
+   *Attempts*: each row adds its change to the rows above. The minutes are the
+   user time of ``signoff sim signoff/emmsd.toml BENCH --corner C --samples 0``
+   (ngspice and signoff's own set-up), three records at a time, with the
+   machine's load average at their end. The iterations are those of the first
+   40 µs of uc1 at tt, which do not depend on the load.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - uc1, tt / ss_cold / ff_hot (min)
+        - uc2, tt / ss_cold / ff_hot (min)
+        - Load
+        - Iterations
+      * - none (46-transistor clock generator)
+        - 9.3 / 8.8 / 8.7
+        - not run
+        - 5.5 to 6.0
+        - 39695
+      * - 1: delay capacitors in the clock generator, chgtol 50 fC
+        - 5.1 / 5.5 / 5.5
+        - 6.4 / 6.8 / 6.5
+        - 7.5 to 8.1
+        - 24871
+      * - 2: 100 ns maximum step
+        - 6.5 / 6.7 / 6.6
+        - 7.3 / 7.4 / 7.4
+        - 5.8 to 8.0
+        - 22406
+      * - 3: chgtol 100 fC
+        - 5.1 / 4.9 / 4.8
+        - 5.0 / 5.4 / 5.1
+        - 3.4 to 4.1
+        - 18747
+      * - 4: a corner every 20 ns on the supply ramp (final)
+        - 5.6 / 5.8 / 5.3
+        - 5.5 / 5.9 / 5.5
+        - 2.4 to 3.1
+        - 19837
+
+   The minutes move by a quarter with whatever else the host runs: the same
+   40 µs deck took 30.6 and 46.0 s of user time at two moments, and attempt 2
+   took longer than attempt 1 with fewer iterations. The corners of attempt 4
+   add under 1 % of a record's iterations. Also tried and not kept:
+
+   - clock edges shaped by tanh, without breakpoints: uc1 at ff_hot stopped
+     at 11.2 µs with "timestep too small";
+   - the count bits of uc2 held from the bridges until done: 0.3 % fewer
+     iterations;
+   - abstol of 100 pA or vntol of 10 µV: 3 % fewer each;
+   - ``bypass``: no change, because the OSDI devices ignore it;
+   - trtol of 10 and chgtol of 200 fC: 9 and 18 % fewer, not taken, because
+     each loosens the truncation bound further, and at 200 fC no node of the
+     clock generator or comparator keeps a relative bound.
+
+   *Result*: a record takes 4.8 to 5.9 minutes of one thread, 35 to 40 % less
+   than before, so the budget is met at some corners and missed at others by
+   the spread of the machine. It stays open (``record_cpu``). The figures move
+   within a count, and the supply by the clock generator's own 0.2 to 0.5 µA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Record
+        - tt
+        - ss_cold
+        - ff_hot
+      * - uc1 before
+        - 154 ones, 20.753 µA
+        - 154, 13.271 µA
+        - 153, 35.484 µA
+      * - uc1 after
+        - 153 ones, 21.008 µA
+        - 153, 13.467 µA
+        - 154, 35.999 µA
+      * - uc2 after (128 at every corner in the last CI run)
+        - 128, 21.043 µA
+        - 129, 13.516 µA
+        - 128, 36.038 µA
+      * - offset before
+        - -0.453 mV
+        - -0.377 mV
+        - -0.715 mV
+      * - offset after
+        - -0.480 mV
+        - -0.382 mV
+        - -0.697 mV
+
+   The offset record keeps the default chgtol: at 100 fC its figure read
+   -0.223, -0.219 and +0.096 mV, and with the old clock generator +0.682 mV at
+   ff_hot, while the 100 ns step alone left it unchanged.
 
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock
@@ -273,6 +383,79 @@ Early lead from the line drivers spread 2.8 times
    the early and late drivers are equal. Only their turn-off edges are slow, so
    the late lines turn on with the early ones. ``make overlap`` gives a lead of
    1.10 to 2.69 ns and a gap of 2.43 to 12.39 ns.
+
+Phase-2 delay chain switched within one step
+   *Symptom*: with chgtol at 50 fC the nominal uc2 record at ff_hot stopped with
+   NaN at 298.346 µs, 6 ns after a falling CLK edge. Rerun on the tree of that
+   trial (41e9f3b, integrator 1 still a schematic), it stops at the same instant,
+   while on the tree before this fix (extracted int1, old cell, chgtol at
+   50 fC) the same record ran through with a count of 128.
+   In the last accepted step, 0.51 ns long, DELAY2 rose from -0.05 to 0.75 V and
+   P2 from 0 to 1.03 V, after DELAY2B had been pushed to 1.41 V while ENABLE2
+   crept up.
+   *Cause*: each delay node held 5 to 10 fF, mostly the gate of the next stage's
+   long device, and the channel of each long device coupled its input edge into
+   the node that it drove. In 40 µs of uc1 at ff_hot with chgtol at 50 fC
+   (extracted int1, schematic clock generator), DELAY2B swung from -124 to
+   1401 mV and DELAY1B went down to -218 mV. Such a node holds less charge than
+   chgtol, so the step control let the chain switch within one step while only
+   the slow ENABLE2 moved: DELAY2 changed by up to 1.18 V in one step. Newton
+   then solves nodes of a few fF over half a nanosecond, and one iterate far
+   outside the rails is enough for the kit's PSP model to return NaN (entry
+   "Records ended in NaN as phase 1 started").
+   *Tried* (clockgen bench at ff, 1.32 V, -40 C and ss, 1.14 V, 125 C):
+
+   - the long devices moved off the inputs as always-on series devices: the
+     delay nodes lost their load and a minimum device's overlap alone kicked
+     them to -350 mV, and with the load restored the enables had to be slowed
+     until ENABLE2 dipped to -208 mV;
+   - cap_cmim of 14 to 54 fF on the four delay nodes with shorter devices:
+     inside the rails within 12 mV, but the lead at ss, 125 C was 3.0 to 3.4
+     times that at ff, -40 C (0.96 to 3.25 ns with 24 fF), because the
+     capacitor corner then slows the delay nodes at ss as well.
+
+   *Fix*: each delay inverter drives a MOS capacitor tied to its rail, 2 by
+   2.3 µm and about 50 fF in the state that the node holds: PMOS on DELAY1B and
+   DELAY2B, NMOS on DELAY1 and DELAY2. Minimum devices make the slow edges and
+   wide ones the fast edges, and the pull-down of each B node is 1.2/0.8 µm so
+   that its gate still loads the enable and sets the gap. No switching gate
+   couples into a delay node any longer. The cell has 50 transistors.
+   *Result*: in the same uc1 run DELAY2B stays between -13 and 1357 mV and
+   DELAY1B between -7 and 1328 mV, and DELAY2 changes by 0.57 V at most in one
+   step. At the final chgtol of 100 fC the figures are -12 to 1360 mV, -1 to
+   1325 mV and 0.80 V, against -122 to 1397 mV, -205 to 1397 mV and 1.26 V with
+   the old cell. ``make overlap`` reads a gap of 2.27 to 12.61 ns and a lead of
+   1.11 to 2.40 ns (before: 2.43 to 12.39 and 1.10 to 2.69 ns), and the cell
+   draws 1.39 µA at tt against 1.15 µA. The clockgen bench at the three corners
+   (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gap, before (ns)
+        - Gap, after (ns)
+        - Lead, before (ns)
+        - Lead, after (ns)
+      * - tt
+        - 3.76 to 8.09
+        - 3.43 to 8.27
+        - 1.59 to 1.73
+        - 1.57 to 1.67
+      * - ss_cold
+        - 4.35 to 9.52
+        - 3.86 to 10.51
+        - 1.44 to 1.78
+        - 1.85 to 2.12
+      * - ff_hot
+        - 3.03 to 7.46
+        - 3.31 to 6.89
+        - 1.86 to 2.05
+        - 1.30 to 1.46
+
+   The stopping uc2 record of the old tree runs through with the new cell
+   (count 128), which on a chaotic trajectory shows little by itself. P2B and P2
+   still move by about 1 V within one step.
 
 Drawn core
 ----------

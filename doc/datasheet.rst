@@ -54,7 +54,8 @@ Pins
      - high: both integrator inputs are shorted to VCMO (driven by test_en)
    * - DOUT
      - out
-     - decision, valid from about 10 ns after P1 rises until the next one
+     - decision, set by the comparator within 12 ns of the rising edge of P1
+       (schematic, ``comparator`` bench at ss, 0.25 mV overdrive)
    * - DCLK
      - out
      - data clock, rises with phase 2. DOUT has about 400 ns of setup and
@@ -83,7 +84,9 @@ Operating conditions
    * - Input
      - common mode 0.6 V, characterised through 1 kΩ each. Sine inputs to
        -6 dBFS (0.25 V peak differential). DC inputs to ±0.4 V differential
-       (0.8 of full scale), where both integrators clip
+       (0.8 of full scale), where both integrators clip. At 0.40 V, ss, 1.14 V and
+       125 C the count is 230 of 256, 0.4 under (1+u)/2 (transistors, integrator
+       1 extracted, ``make dc_range``)
    * - Loads
      - DOUT, DCLK and TEST each drive or are driven by one sg13g2_buf_1
 
@@ -246,5 +249,5 @@ Limitations
   no mismatch (doc/model.rst).
 - The stretch SNDR of 76 dB is not met at every corner.
 - Only integrator 1 is drawn.
-- One 300-cycle transistor record takes more than the project's budget of
-  5 minutes of one thread (signoff/pending, ``record_cpu``).
+- One 300-cycle transistor record takes 4.8 to 5.9 minutes of one thread,
+  against the project's budget of 5 (signoff/pending, ``record_cpu``).

@@ -26,8 +26,9 @@ needs is not built yet (it then stands in ``signoff/pending``).
        stack is sized at 1.14 V and 125 C. The model takes the gain as a function
        of output voltage.
      - ``ota1_dc`` prints ``gain_swing_db`` beside ``gain_db``; ``ota1_gain`` row
-       at ss_cold with 125 C; the model's gain table
-     - run (model pending)
+       at ss_cold with 125 C; the model's gain table, which sets the SNDR's
+       worst case (72.2 dB at ss, 125 C)
+     - run
    * - 2
      - About 33 long transistor runs in CI would take 25 to 75 minutes on 8 cores
        against a 30-minute aim.
@@ -54,23 +55,26 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - minor
      - Cs raised to 0.75 pF (375 fF unit), flicker allocated 12 µVrms with about
        50 µm² per input device.
-     - Model's ``sndr_stretch`` row at ff_hot with noise from ``.noise``
-     - pending (model)
+     - Model's ``sndr_stretch`` row with noise from ``.noise``: 74.8 dB at ff,
+       125 C and 72.2 dB at ss, 125 C, so the stretch is still missed (signoff/pending)
+     - run
    * - 5
      - At exactly 50 dB the gain error 1/(A beta) is 0.53 to 0.58 %, which with
        mismatch, settling and coupling overruns the ±1 % gain row.
      - minor
      - Internal target of 56 dB at rest. Output wiring under 2 fF to the summing
        nodes (1 fF is drawn in each int1_sc side today).
-     - ``int1_gain`` with 10 mismatch samples; ``ota1_dc`` at both temperature ends
-     - run (extracted core pending)
+     - ``int1_gain`` with 10 mismatch samples; ``ota1_dc`` at both temperature ends,
+       both on the extracted core
+     - run
    * - 6
      - DC inputs of 0.40 and 0.45 V at 1.14 V and 125 C clip both integrators and
        lose 5.6 to 8 counts of 256.
      - minor
      - DC range stated as ±0.4 V differential, to be shown by a recorded run.
-     - Make target ``dc-range`` (uc1 at 0.40 V, ss at 1.14 V and 125 C)
-     - pending
+     - ``make dc_range`` (uc1 at 0.40 V, ss at 1.14 V and 125 C): 230 of 256,
+       0.4 count under (1+u)/2 (doc/results/dc_range.txt)
+     - run
    * - 7
      - Non-overlap and early lead were budgeted at ss_cold and ff_hot, but the gates
        are fastest at ff, 1.32 V, -40 C and slowest at ss, 1.14 V, 125 C.
@@ -85,8 +89,8 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - minor
      - The model bench simulates both integrators itself and fails on a missing
        parameter.
-     - A test that removes integrator 2's parameters
-     - pending (model)
+     - A test that removes integrator 2's parameters (tests/test_model.tcl)
+     - run
    * - 9
      - Integrator 2's summing node settles at VCMI + 0.6 V - VDD/2, and so does
        integrator 1's in test mode. A test mux tied to VCMI would move integrator
@@ -115,7 +119,7 @@ needs is not built yet (it then stands in ``signoff/pending``).
        netlist replaces integrator 1 in those benches.
      - ``signoff/int1.toml`` (DRC, LVS, core_ota_gain on the extracted core);
        int1's extracted netlist in every bench of ``signoff/emmsd.toml`` that
-       holds integrator 1; the model still to come
+       holds integrator 1, and in the model bench's block simulations
      - run
 
 Review of the first circuit
@@ -204,8 +208,8 @@ to 25 come from the crossed-corner runs.
      - major
      - ``ota1_dc`` prints its table from 0.1 to 0.75 V under ``av_db_*``; the
        model bench tabulates each integrator itself.
-     - ``ota1_dc``; the model
-     - run (table), pending (model)
+     - ``ota1_dc``; the model bench's ``ota1_dc`` and ``ota2_dc``
+     - run
    * - 19
      - At 8 minutes a record, the records that the locked rows force cost about
        175 core-minutes, over 30 minutes on 8 cores and near 120 on 2.
@@ -257,5 +261,6 @@ to 25 come from the crossed-corner runs.
        passives and 34.6 dB at ff, 1.14 V, 125 C, under the locked worst.
      - minor
      - The model must take its gain table at the worst case.
-     - ``make crossed``; the model
-     - pending (model)
+     - ``make crossed``; the model at ss, 125 C with wcs passives, its worst
+       locked case. The crossed cases were not run through the model
+     - run

@@ -89,5 +89,5 @@ The fitted gain is 0.1 % below the equations. The equations take the OTA gain at
 rest, while in this bench integrator 1 swings up to 0.2 V a side, where the gain
 falls: ``ota1_dc`` gives 56.7 dB at ±0.343 V a side against 60.9 dB at rest
 (tt, 27 C), and an effective A of about 670 accounts for the whole difference.
-That loss is the reason the model will take the gain as a function of output
-voltage.
+That loss is the reason the model takes the gain as a function of output
+voltage (doc/model.rst).

@@ -79,10 +79,10 @@ Other figures, each from the run named:
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
 | OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
 | OTA gain against differential output | printed as `av_db_p100` to `av_db_p750` and `av_db_m*` at every corner; at ss, 125 C 56.4 dB at 0.4 V, 43.4 dB at 0.6 V, 29.1 dB at 0.75 V; plotted in doc/ota1_gain.png | extracted, the same run |
-| Non-overlap, least at ff, 1.32 V, -40 C | 2.43 ns (at least 2) | schematic, `make overlap`, doc/results/overlap.txt |
-| Non-overlap, most at ss, 1.14 V, 125 C | 12.39 ns (at most 15) | schematic, `make overlap` |
-| Early lead | 1.10 to 2.69 ns | schematic, `make overlap` |
-| Clock generator | 46 transistors, no resistor or capacitor; 1.15 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
+| Non-overlap, least at ff, 1.32 V, -40 C | 2.27 ns (at least 2) | schematic, `make overlap`, doc/results/overlap.txt |
+| Non-overlap, most at ss, 1.14 V, 125 C | 12.61 ns (at most 15) | schematic, `make overlap` |
+| Early lead | 1.11 to 2.40 ns | schematic, `make overlap` |
+| Clock generator | 50 transistors, four of them MOS capacitors on the delay nodes, no resistor or capacitor; 1.39 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
 | Comparator decision at 0.25 mV overdrive | 9.3 ns at tt, 12.0 ns at ss_cold, 8.6 ns at ff_hot | schematic, `signoff sim ... comparator --corner C --samples 0` |
 | Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
 | Ones density, use case 1 | 153 of 256 (0.5977) at tt and ss_cold, 154 (0.6016) at ff_hot | extracted int1, signoff run, uc1 samples 1 and 2 |
@@ -91,6 +91,7 @@ Other figures, each from the run named:
 | Input-referred offset | -2.23 to +1.72 mV over 20 samples, sigma 0.98 mV | extracted int1, signoff run, offset at tt |
 | Controller | 0 failed checks of 44,124 (testbench) and 290 (reset test); 219 cells, 121.6 × 121.6 µm die; setup slack 398.2 ns and hold slack 0.125 ns, worst of slow and fast with a 5 % derate; no route violation | RTL in Icarus and routed layout with OpenRCX parasitics, `ctrl_sim` and `ctrl_flow` in the signoff run (doc/controller.rst) |
 | Planted faults | bias_ib1_width caught by ota1_gain and, as bias_ib1_width_model, by the model's SNDR (57 to 64 dB); bias_ib1_half_unit caught by int1_settling; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the signoff runs' fault checks |
+| DC range, 0.40 V at ss, 1.14 V, 125 C | 230 of 256 ones (0.8984), 0.4 count under (1+u)/2; 24.5 µA | extracted int1, `make dc_range`, doc/results/dc_range.txt |
 | Short records that run through | 24 of 24 (9 of 24 on the first circuit) | extracted int1, `make robust`, doc/results/robust.txt |
 | Block rows at ten crossed corners | all 90 checks hold; OTA gain at ±0.343 V a side down to 32.1 dB at 1.14 V, 125 C | extracted int1, `make crossed`, doc/results/crossed.txt |
 

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dclk) v(dout) i(vdd) v(xdut.o1p) v(xdut.o1n) v(vrefp) v(vrefn)
-tran 20n 60u 0 100n uic
+tran 20n 60u uic
 meas tran idd_avg avg i(vdd) from=10u to=60u
 let idd_ua = -1e6*idd_avg
 print idd_ua

@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dclk) v(dout) i(vdd) v(halfref) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
-tran 20n 292u 0 100n uic
+tran 20n 292u uic
 
 * WINDOW OF 256 CYCLES AFTER 32
 let half = v(halfref)[0]

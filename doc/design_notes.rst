@@ -44,7 +44,13 @@ A longer print step broke the power-up
    sample 1) stopped with NaN at 0.733 µs, as above. The supply ramp therefore
    has a corner every 20 ns: each corner is a breakpoint, so the steps stay
    under 20 ns while the gates turn on. That record then runs through, and so
-   do all 24 (doc/results/robust.txt).
+   do all 24.
+   *Later still*: in the whole CI run on e561fd9 the uc2 record at ff_hot,
+   sample 2, stopped with "timestep too small" at 100.6 µs, with chgtol at
+   100 fC and the 100 ns maximum step. With the 20 ns cap and the same chgtol
+   both ff_hot samples ran through (count 128, ``signoff sim ... uc2 --corner
+   ff_hot --samples 2``). The records are back on the 20 ns cap and the plain
+   ramp, and keep chgtol at 100 fC.
 
 Settling figure followed the print step
    *Symptom*: ``int1_step`` read 0.031 % at ss, -40 C, and 0.077 % once the
@@ -137,9 +143,12 @@ A record took more than 5 minutes
      each loosens the truncation bound further, and at 200 fC no node of the
      clock generator or comparator keeps a relative bound.
 
-   *Result*: a record takes 4.8 to 5.9 minutes of one thread, 35 to 40 % less
-   than before, so the budget is met at some corners and missed at others by
-   the spread of the machine. It stays open (``record_cpu``). The figures move
+   *Result*: with attempt 4 a record took 4.8 to 5.9 minutes of one thread,
+   35 to 40 % less than before, so the budget was met at some corners and missed
+   at others by the spread of the machine. Attempt 2 was then taken out again
+   (entry "A longer print step broke the power-up"), which costs back about 13 %
+   of the iterations, and the whole CI run gives the records' present times
+   (README). The budget stays open (``record_cpu``). The figures move
    within a count, and the supply by the clock generator's own 0.2 to 0.5 µA:
 
    .. list-table::

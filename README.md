@@ -44,20 +44,21 @@ parameters come from the model bench's own block simulations at that corner
 judged on the extracted netlist, although signoff labels every analog row "met on
 the schematic" because the rest of each bench is schematic.
 
-The table is `spec/table.md` of a whole `signoff run signoff/emmsd.toml` on this
-tree's code (SIGNOFF PASS, faults 4 of 4). Every uc1, uc2 and offset record of
-that run completed.
+The table is `spec/table.md` of the last whole `.ci/run` on a clean clone of this
+tree's code (commit 5989100): `signoff/emmsd.toml` and `signoff/int1.toml` both
+gave SIGNOFF PASS, with all planted faults caught. Every uc1, uc2 and offset
+record of that run completed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.422 | met on the schematic |
+| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.516 | met on the schematic |
 | integrator-1 OTA DC gain (extracted) | at least 50 | 57.1 | dB | ss_cold temp=125 | 57.1 | 64.603 | met on the schematic |
-| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.024869 | % | ss_cold temp=-40 | 0.0017414 | 0.024869 | met on the schematic |
-| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49898 |  | ss_cold temp=125 sample 4 | 0.49898 | 0.50048 | met on the schematic |
-| ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
-| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 128 |  | tt sample 1 | 128 | 128 | met on the schematic |
-| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 21.439 | uA | tt sample 1 | 20.134 | 21.439 | met on the schematic |
-| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.59766 | met on the schematic |
+| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.02571 | % | ss_cold temp=-40 | 0.0019788 | 0.02571 | met on the schematic |
+| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49916 |  | ss_cold temp=125 sample 2 | 0.49916 | 0.50043 | met on the schematic |
+| ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | ss_cold sample 1 | 0.59766 | 0.60156 | met on the schematic |
+| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 127 |  | ss_cold sample 1 | 127 | 129 | met on the schematic |
+| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 21.17 | uA | tt sample 1 | 21.006 | 21.17 | met on the schematic |
+| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.60156 |  | tt sample 1 | 0.60156 | 0.60156 | met on the schematic |
 | OTA differential loop phase margin in its integrator's feedback network, worst of both integrators | at least 60 | 67.362 | deg | ff_hot temp=125 | 67.362 | 73.293 | met on the schematic |
 | OTA common-mode feedback loop phase margin, worst of both integrators | at least 45 | 63.002 | deg | ff_hot temp=-40 | 63.002 | 82.052 | met on the schematic |
 | bias current 20 us after a 10 us supply ramp from 0 V, over its value when started by force | at least 0.95, at most 1.05 | 1 |  | tt temp=125 | 1 | 1 | met on the schematic |
@@ -66,15 +67,15 @@ that run completed.
 | worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 398.23 | ns | tt | 398.23 | 398.23 | met |
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
 | detailed-route violations of the controller in the kit's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.422 | missed on the schematic (stretch) |
-| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.97902 | mV | tt, sigma of 20 samples | 0.97902 | 0.97902 | met on the schematic (stretch) |
+| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.516 | missed on the schematic (stretch) |
+| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.98466 | mV | tt, sigma of 20 samples | 0.98466 | 0.98466 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| SNDR at -6 dBFS by corner | 77.7 and 74.2 dB at tt (-40 C, 125 C), 76.3 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 76.2 dB at tt, 27 C | model, the signoff run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` |
-| Stretch SNDR of 76 dB | missed at three of six cases, worst 72.2 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
+| SNDR at -6 dBFS by corner | 77.5 and 74.1 dB at tt (-40 C, 125 C), 76.7 and 71.6 dB at ss_cold, 77.4 and 74.9 dB at ff_hot | model, the CI run above |
+| Stretch SNDR of 76 dB | missed at three of six cases, worst 71.6 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
 | Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
 | OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
@@ -85,14 +86,14 @@ Other figures, each from the run named:
 | Clock generator | 50 transistors, four of them MOS capacitors on the delay nodes, no resistor or capacitor; 1.39 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
 | Comparator decision at 0.25 mV overdrive | 9.3 ns at tt, 12.0 ns at ss_cold, 8.6 ns at ff_hot | schematic, `signoff sim ... comparator --corner C --samples 0` |
 | Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
-| Ones density, use case 1 | 153 of 256 (0.5977) at tt and ss_cold, 154 (0.6016) at ff_hot | extracted int1, signoff run, uc1 samples 1 and 2 |
-| Analog supply current | 20.1 and 21.4 µA at tt (at most 30); 12.8 and 13.9 µA at ss_cold; 34.8 and 36.3 µA at ff_hot | extracted int1, signoff run, uc1 |
-| Test count, use case 2 | 128 in all six runs, pass and done high, equal to the bench's own count of DOUT | extracted int1, signoff run, uc2 at every corner |
-| Input-referred offset | -2.23 to +1.72 mV over 20 samples, sigma 0.98 mV | extracted int1, signoff run, offset at tt |
+| Ones density, use case 1 | 154 of 256 (0.6016) in both tt samples, 153 and 154 at ss_cold and at ff_hot | extracted int1, CI run, uc1 samples 1 and 2 |
+| Analog supply current | 21.0 and 21.2 µA at tt (at most 30); 13.5 µA at ss_cold; 36.1 and 36.3 µA at ff_hot | extracted int1, CI run, uc1 |
+| Test count, use case 2 | 128 at tt and ff_hot, 127 and 129 at ss_cold, pass and done high | extracted int1, CI run, uc2 at every corner |
+| Input-referred offset | -2.28 to +1.68 mV over 20 samples, sigma 0.98 mV | extracted int1, CI run, offset at tt |
 | Controller | 0 failed checks of 44,124 (testbench) and 290 (reset test); 219 cells, 121.6 × 121.6 µm die; setup slack 398.2 ns and hold slack 0.125 ns, worst of slow and fast with a 5 % derate; no route violation | RTL in Icarus and routed layout with OpenRCX parasitics, `ctrl_sim` and `ctrl_flow` in the signoff run (doc/controller.rst) |
-| Planted faults | bias_ib1_width caught by ota1_gain and, as bias_ib1_width_model, by the model's SNDR (57 to 64 dB); bias_ib1_half_unit caught by int1_settling; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the signoff runs' fault checks |
+| Planted faults | bias_ib1_width caught by ota1_gain and, as bias_ib1_width_model, by the model's SNDR (57 to 64 dB in a scratch run); bias_ib1_half_unit caught by int1_settling; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the CI run's fault checks |
 | DC range, 0.40 V at ss, 1.14 V, 125 C | 230 of 256 ones (0.8984), 0.4 count under (1+u)/2; 24.5 µA | extracted int1, `make dc_range`, doc/results/dc_range.txt |
-| Short records that run through | 24 of 24 (9 of 24 on the first circuit) | extracted int1, `make robust`, doc/results/robust.txt |
+| Short records that run through | 24 of 24 on the 20 ns step cap (9 of 24 on the first circuit) | extracted int1, `make robust`, doc/results/robust.txt |
 | Block rows at ten crossed corners | all 90 checks hold; OTA gain at ±0.343 V a side down to 32.1 dB at 1.14 V, 125 C | extracted int1, `make crossed`, doc/results/crossed.txt |
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Whatever is not met stands in
@@ -107,9 +108,10 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Main job: the telemetry conversion (use case 1) at typical, printing the ones density and the supply current | `make uc1` |
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
-`make uc1` runs the nominal record at tt on one ngspice thread. It reads 154 ones
-of 256 (0.6016) at 20.75 µA. It took 10.3 minutes of CPU while a CI run shared
-the machine.
+`make uc1` runs the nominal record at tt on one ngspice thread. With the present
+clock generator it read 153 ones of 256 (0.5977) at 21.01 µA, in 5.6 minutes of
+one thread with two other records beside it and the 100 ns step cap that has
+since been taken out (design notes).
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
@@ -187,50 +189,42 @@ estimated wire loads.
 
 ## Simulation time
 
-The budget is 5 minutes of one thread for a 300-cycle transistor record and 30
-minutes for the whole CI run on 8 cores, within CI's hard limit of 120 minutes.
-The CI run is inside its budget; a modulator record is not (`record_cpu` in
-signoff/pending).
+The budget is 5 minutes of one thread for a 300-cycle transistor record, and 30
+minutes for the whole CI run on 8 cores within CI's hard limit of 120 minutes.
+Neither is met (`record_cpu` and `ci_time` in signoff/pending).
 
-The last whole `.ci/run` on a clean clone took 22.4 minutes on 8 cores and 173.3
-core-minutes, as printed by `.ci/run` itself (a run before it read 27.9 minutes
-and 197.7 core-minutes, equal to `/usr/bin/time` around it).
-`signoff/emmsd.toml` and `signoff/int1.toml` run side by side. On a 2-core machine
-the same work would need about 87 minutes. Each bench's share, summed over its
-runs from their start and end times:
+The last whole `.ci/run` on a clean clone took 36.9 minutes on 8 cores and 208.7
+core-minutes, as printed by `.ci/run` itself, while a two-job `make robust` ran
+beside it for its first 20 minutes. On a 2-core machine the same work would need
+about 105 minutes. `signoff/emmsd.toml` and `signoff/int1.toml` run side by side.
+Each bench's share, summed over its runs from their start and end times, so that
+waiting for a core counts too:
 
-| Bench | Runs | Core-minutes | Longest run |
+| Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| uc2 | 6 | 53.8 | 9.6 min |
-| uc1 | 6 | 48.0 | 8.3 min |
-| offset | 20 | 35.2 | 2.0 min |
-| int1_gain | 60 | 21.5 | 0.5 min |
-| int1_step | 6 | 7.0 | 1.5 min |
-| ota1_dc, ota_loop, bias_start | 18 | 5.2 | 0.8 min |
+| uc2 | 6 | 46.8 | 9.4 min |
+| uc1 | 6 | 44.5 | 8.0 min |
+| offset | 20 | 42.4 | 2.4 min |
+| int1_gain | 60 | 33.1 | 0.7 min |
+| model | 6 | 21.0 | 3.9 min |
+| fault bias_ib1_width_model (model) | 6 | 16.5 | 3.0 min |
+| agree (block simulations, a uc1 record and the model) | 1 | 9.0 | 9.0 min |
+| int1_step and its fault | 12 | 12.7 | 1.4 min |
+| ota1_dc and its fault, ota_loop, bias_start, ctrl_flow, ctrl_sim | 27 | 9.1 | 2.1 min |
 | signoff/int1.toml (DRC, LVS, extraction, int1_dc, fault) | | about 2.5 | 0.6 min |
 
-uc1 records in that run, each on one thread with eight runs sharing the
-machine's 8 threads:
-
-| Corner | Seconds per simulated cycle | 292 µs record (299 cycles) |
-|---|---|---|
-| tt | 1.54 to 1.59 | 7.7 to 7.9 min |
-| ss_cold | 1.64 to 1.67 | 8.2 to 8.3 min |
-| ff_hot | 1.59 to 1.60 | 7.9 to 8.0 min |
-
-uc2 ran at 1.66 to 1.88 s a cycle in the same run, no longer twice uc1: ngspice
-tightens its truncation tolerance (trtol 7 to 1) whenever the circuit holds an
-XSPICE device, and uc2 sets `xtrtol=7` to keep the step control of the other
-records. Measured with fewer runs beside them, records took 6 to 8 minutes of one
-thread at every corner (1.2 to 1.6 s a cycle) before integrator 1 was extracted.
+The records in that run took 6.8 to 8.0 minutes (uc1) and 6.6 to 9.4 minutes (uc2)
+of wall time, each on one thread with the machine's 8 threads shared by about ten
+runs. Measured three at a time, they took 4.8 to 5.9 minutes with a 100 ns
+maximum step that was taken out again after it stopped uc2 at ff_hot in CI.
 
 Most of each cycle's time goes to the 20 ns after each clock edge, where the
-clock generator, the switches and the comparator move. 92 % of the time is the
-devices' load, at 4.5 Newton iterations a time point. A 50 fC chgtol cut a third
-of the iterations but stopped uc2 at ff_hot in the clock generator's phase-2
-chain (design notes), so the benches keep the default. The clock generator had
-86 transistors and four RC delay lines and now has 46 transistors and no
-passives; the first circuit took 14 to 18 minutes a record.
+clock generator, the switches and the comparator move, and 90 % of it is the
+devices' load. The clock generator's delay nodes now drive MOS capacitors and stay
+inside the rails, which let the records run at a chgtol of 100 fC and cut their
+Newton iterations by about 40 % (design notes, "A record took more than 5
+minutes"). The offset record keeps the default chgtol, because at 100 fC its
+figure moved by up to 1.4 mV.
 
 ## Layout of the tree
 

@@ -13,7 +13,8 @@ Every figure below names its source: the real-number model (with parameters
 from the block simulations at that corner), the schematic, or the extracted
 layout of integrator 1, which is the only block drawn. The run that made each
 figure is named in the last column. Figures marked CI come from the whole
-``signoff run signoff/emmsd.toml`` of the release's CI.
+``signoff run signoff/emmsd.toml`` of the last CI run (commit 5989100), which
+gave SIGNOFF PASS.
 
 Features
 --------
@@ -109,11 +110,11 @@ where the row sweeps temperature.
      - Source and run
    * - SNDR
      - -6 dBFS, 1 kHz, 4 kHz band, every corner
-     - 72.2 dB (ss, 125 C)
-     - 76.2 dB
-     - 77.4 dB (ff, -40 C)
+     - 71.6 dB (ss, 125 C)
+     - 76.0 dB
+     - 77.5 dB (tt, -40 C)
      - at least 70 dB
-     - model, ``model`` bench, CI (typical from ``signoff sim ... model --corner tt --at temp=27``)
+     - model, ``model`` bench, CI (typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100)
    * - Ones density, use case 1
      - 100 mV DC, 256 cycles after 32, two mismatch samples a corner
      - 0.5977 (153)
@@ -123,21 +124,21 @@ where the row sweeps temperature.
      - transistors, integrator 1 extracted, ``uc1``, CI
    * - Test count, use case 2
      - input shorted, 256 cycles after 32, two mismatch samples a corner
+     - 127 (ss)
      - 128
-     - 128
-     - 128
+     - 129 (ss)
      - 124 to 132
      - transistors, integrator 1 extracted, ``uc2``, CI
    * - Analog supply current
      - tt, 1.2 V, 27 C, clock and reference excluded
-     - 20.1 µA
+     - 21.0 µA
      -
-     - 21.4 µA
+     - 21.2 µA
      - at most 30 µA
      - transistors, integrator 1 extracted, ``uc1``, CI
    * - Analog supply current at the corners
      - ss, 1.14 V, -40 C and ff, 1.32 V, 125 C
-     - 12.8 µA (ss)
+     - 13.5 µA (ss)
      -
      - 36.3 µA (ff)
      - none
@@ -153,14 +154,14 @@ where the row sweeps temperature.
      - 400 ns after a 0.25 V step
      -
      -
-     - 0.025 % (ss, -40 C)
+     - 0.026 % (ss, -40 C)
      - at most 0.1 %
      - extracted, ``int1_step``, CI
    * - Integrator 1 charge-transfer gain
      - ten mismatch samples a corner
-     - 0.4990
+     - 0.4992
      -
-     - 0.5005
+     - 0.5004
      - 0.495 to 0.505
      - extracted, ``int1_gain``, CI
    * - OTA loop phase margin
@@ -247,7 +248,9 @@ Limitations
 - The SNDR is that of the real-number model. Its noise is an estimate from
   ``.noise``, because ngspice has no periodic noise analysis, and the model has
   no mismatch (doc/model.rst).
-- The stretch SNDR of 76 dB is not met at every corner.
+- The stretch SNDR of 76 dB is missed at three of six cases (71.6 dB at ss,
+  1.14 V, 125 C).
 - Only integrator 1 is drawn.
-- One 300-cycle transistor record takes 4.8 to 5.9 minutes of one thread,
-  against the project's budget of 5 (signoff/pending, ``record_cpu``).
+- One 300-cycle transistor record took 6.6 to 9.4 minutes of one thread in
+  the last CI run, against the project's budget of 5 (signoff/pending,
+  ``record_cpu``).

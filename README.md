@@ -74,7 +74,7 @@ Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| SNDR at -6 dBFS by corner | 77.5 and 74.1 dB at tt (-40 C, 125 C), 76.7 and 71.6 dB at ss_cold, 77.4 and 74.9 dB at ff_hot | model, the CI run above |
+| SNDR at -6 dBFS by corner | 77.5 and 74.1 dB at tt (-40 C, 125 C), 76.7 and 71.6 dB at ss_cold, 77.4 and 74.9 dB at ff_hot; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on the same commit |
 | Stretch SNDR of 76 dB | missed at three of six cases, worst 71.6 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
 | Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |

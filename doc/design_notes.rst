@@ -552,5 +552,6 @@ Model SNDR under 70 dB at ss, 125 C
    lost each cycle is the charge that Cs and Cp keep at -x/A(x).
    *Fix*: the model integrates charge, maps it to the output through A(x), and
    takes the leak from the OTA gain, the fitted gain and Cp/Cs (doc/model.rst).
-   The worst corner reads 72.2 dB. The OTA gain at swing is still what limits
+   The worst corner read 72.2 dB, and 71.6 dB once the clock generator had its
+   delay capacitors. The OTA gain at swing is still what limits
    it, with 43 dB at 0.6 V at that corner.

@@ -37,9 +37,10 @@ whole of integrator 2 as load) with a fixed decision pattern 1 0 1 1 0 and a
 0.1 V input, and ``scripts/leaky_fit.py`` fits the recursion above to the
 differential state at each DCLK edge by least squares. It prints ``gain``
 (alpha gamma), ``pole`` (gamma eta), ``leak_ppm`` and the fitted offset. The
-bench ``int1_cap`` gives Cs and Cp, and so ``share`` = Cp/Cs, from an AC analysis
+bench ``int_cap`` gives Cs and Cp, and so ``share1`` = Cp/Cs, from an AC analysis
 of three static copies of int1 at the same corner, with their outputs held and
-their OTAs unbiased. Both benches hold int1's extracted netlist.
+their OTAs unbiased (and ``share2`` from three copies of int2). Both benches hold
+int1's extracted netlist.
 
 Side by side at typical
 -----------------------
@@ -47,7 +48,7 @@ Side by side at typical
 Both columns are for integrator 1 at tt, 1.2 V, 27 C, on the schematic with
 estimated wire loads and without mismatch, before integrator 1 was drawn and
 before its OTA current was raised by a quarter. On the extracted core,
-``int1_cap`` at tt gives Cs = 758.1 fF and Cp = 11.5 fF (Cp/Cs = 0.0152), and
+``int_cap`` at tt gives Cs = 758.1 fF and Cp = 11.5 fF (Cp/Cs = 0.0152), and
 ``int1_gain`` at tt gives a gain of 0.49978 and a pole of 0.99957; the table has
 not been redone for it. The simulated column comes from
 ``signoff sim signoff/emmsd.toml int1_gain --corner tt --at temp=27 --samples 0``,

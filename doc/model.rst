@@ -92,7 +92,7 @@ with a message naming the parameter and a non-zero exit.
      - ``int1_gain``, fitted by ``scripts/leaky_fit.py``
      - alpha gamma of integrator 1 at rest
    * - ``int1_share``
-     - ``int1_cap``
+     - ``int_cap``
      - Cp/Cs of integrator 1, which enters k only
    * - ``int1_a_db_0``, ``int1_a_db_p100`` to ``int1_a_db_p750``, ``int1_a_db_m100`` to ``int1_a_db_m750``
      - DC sweep of the OTA in integrator 1's operating point
@@ -125,7 +125,7 @@ schematics, and leaves each deck, log and the parameter file in its run folder.
    * - ``int1_gain``, ``int2_gain`` (20 µs transient, decision pattern 1 0 1 1 0)
      - ``intN_gain``, fitted by ``scripts/leaky_fit.py``, and the fitted pole,
        which is printed beside the model's figures for comparison
-   * - ``int1_cap``, ``int2_cap`` (AC probes)
+   * - ``int_cap`` (AC probes of both integrators)
      - ``intN_share``
    * - ``ota1_dc``, ``ota2_dc`` (DC sweep of the OTA in its phase-2 network)
      - ``intN_a_db_*``, and the OTA's input-referred noise

@@ -1,4 +1,4 @@
-# Compares the ones of one uc1 record with the ideal density (1+u)/2
+source [file join [file dirname [info script]] options.tcl]
 
 proc fail {message} {
     puts stderr "dc_range: $message"
@@ -6,13 +6,8 @@ proc fail {message} {
 }
 
 proc main {argv} {
-    set options [dict create log "" input 0.4 reference 0.5 cycles 256]
-    if {[llength $argv] % 2} {fail "usage: dc_range.tcl -log FILE ?-input V? ?-reference V? ?-cycles N?"}
-    foreach {key value} $argv {
-        set key [string range $key 1 end]
-        if {![dict exists $options $key]} {fail "unknown option -$key"}
-        dict set options $key $value
-    }
+    set options [read_options $argv {log "" input 0.4 reference 0.5 cycles 256} \
+        "usage: dc_range.tcl -log FILE ?-input V? ?-reference V? ?-cycles N?"]
     dict with options {}
     foreach name {input reference} {
         if {![string is double -strict [set $name]]} {fail "-$name needs a number of volts"}

@@ -102,8 +102,7 @@ proc figure {figures bench name} {
 
 set ota1 [simulate ota1_dc]
 set ota2 [simulate ota2_dc]
-set cap1 [simulate int1_cap]
-set cap2 [simulate int2_cap]
+set caps [simulate int_cap]
 set noise [simulate int_noise]
 set loop [simulate ota_loop]
 set comparator [simulate comparator]
@@ -123,11 +122,11 @@ set fit2 [simulate int2_gain "python3 scripts/leaky_fit.py --state o2p,o2n --fil
 set oversampling 128
 set levels {100 200 300 400 450 500 550 600 650 700 750}
 set parameters [list vref [expr {0.85 - 0.35}]]
-foreach index {1 2} ota [list $ota1 $ota2] cap [list $cap1 $cap2] fit [list $fit1 $fit2] {
+foreach index {1 2} ota [list $ota1 $ota2] fit [list $fit1 $fit2] {
     set prefix int$index
     lappend parameters ${prefix}_gain [figure $fit int${index}_gain gain]
     puts "${prefix}_fit_pole = [figure $fit int${index}_gain pole]"
-    lappend parameters ${prefix}_share [figure $cap int${index}_cap share]
+    lappend parameters ${prefix}_share [figure $caps int_cap share$index]
     lappend parameters ${prefix}_a_db_0 [figure $ota ota${index}_dc gain_db]
     foreach level $levels {
         lappend parameters ${prefix}_a_db_p$level [figure $ota ota${index}_dc av_db_p$level]

@@ -179,11 +179,12 @@ point-symmetric about the array's centre.
 | DRC, LVS | clean; LVS matches spice/int1.spice | `signoff run signoff/int1.toml`, SIGNOFF PASS |
 | OTA DC gain in the core, phase-2 network closed | 56.9 dB worst (ss_cold, 125 C; at least 50) | extracted, `int1_dc` in the same run |
 | Wiring on the outputs and summing nodes | 62 and 63 fF on OUTP and OUTN, 73 fF on each summing node | extracted, Magic, capacitance only |
-| Cs and Cp at tt | 758.1 fF and 11.5 fF (Cp/Cs 0.0152) | extracted, `signoff sim ... int1_cap --corner tt --samples 0` |
+| Cs and Cp at tt | 758.1 fF and 11.5 fF (Cp/Cs 0.0152) | extracted, `signoff sim ... int_cap --corner tt --samples 0` |
 | Planted layout fault (a sense resistor shorted by its own head) | caught by LVS | `signoff run signoff/int1.toml`, faults |
 
 Its extracted netlist stands for integrator 1 in `ota1_dc`, `int1_step`,
-`int1_gain`, `int1_cap`, `uc1`, `uc2`, `offset` and `robust`. Integrator 2, the
+`int1_gain`, `int_cap`, `uc1`, `uc2`, `offset`, `robust` and the model's block
+simulations. Integrator 2, the
 comparator, the clock generator, the bias and the test mux stay schematics with
 estimated wire loads.
 

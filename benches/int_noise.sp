@@ -1,4 +1,4 @@
-int_noise: sampled noise of both integrators, phase 1 and phase 2 held
+int_noise: sampled noise across Cs of both integrators in phase 1
 
 .include spice/integrator.spice
 
@@ -17,7 +17,7 @@ cpadinn vinn 0 1p
 vmid mids 0 {vdd/2}
 rmidp mids midp 1k
 rmidn mids midn 1k
-vrefp refps 0 dc 0.85 ac 1
+vrefp refps 0 0.85
 rrefp refps vrefp 1k
 vrefn refns 0 0.35
 rrefn refns vrefn 1k
@@ -36,52 +36,17 @@ xs2 midp midn vrefp vrefn vcmi sum1 sum1 out1 out1 hi lo hi lo lo hi lo hi vdd 0
 e2p cs2p 0 xs2.bpp xs2.tpp 1
 e2n cs2n 0 xs2.bpn xs2.tpn 1
 
-* PHASE 2: TRANSFER, DECISION HIGH
-* Noiseless 1 GOhm dividers give the OTA its DC operating point, with the summing
-* nodes at 0.30 V (int1) and VCMI + 0.6 V - VDD/2 (int2). Above 110 Hz the loop is
-* the integrator's own capacitors.
-vb1 vb1 0 {2*0.3-vdd/2}
-vb2 vb2 0 {2*(0.9-vdd/2)-vdd/2}
-xint1 vinp vinn vrefp vrefn vcmi o1p o1n s1p s1n lo hi lo hi hi lo lo hi ib1 vcmo vdd 0 int1
-rf1p o1p s1p 1g noisy=0
-rf1n o1n s1n 1g noisy=0
-rb1p s1p vb1 1g noisy=0
-rb1n s1n vb1 1g noisy=0
-xint2 midp midn vrefp vrefn vcmi o2p o2n s2p s2n lo hi lo hi hi lo lo hi ib2 vcmo vdd 0 int2
-rf2p o2p s2p 1g noisy=0
-rf2n o2n s2n 1g noisy=0
-rb2p s2p vb2 1g noisy=0
-rb2n s2n vb2 1g noisy=0
-
-* LOADS
-xloadp o1p 0 cap_cmim w=9.07u l=9.07u
-xloadn o1n 0 cap_cmim w=9.07u l=9.07u
-vclk clk 0 0
-xcmp o2p o2n clk q qb dout vdd 0 comparator
-
 .control
 set num_threads=1
 
 * Each total is read from the integrated plot that the analysis leaves
 * current. Totals run from 10 Hz to 10 GHz, which holds every pole of both
-* networks. The band figure (15 Hz to 4 kHz) carries the OTA's flicker noise.
+* networks. The OTAs' noise is taken in open loop by ota1_dc and ota2_dc.
 noise v(cs1p,cs1n) vin dec 10 10 10g
 let sample1_uv = 1e6*onoise_total
 echo "sample1_uv = $&sample1_uv"
 noise v(cs2p,cs2n) vin dec 10 10 10g
 let sample2_uv = 1e6*onoise_total
 echo "sample2_uv = $&sample2_uv"
-noise v(o1p,o1n) vrefp dec 10 10 10g
-let transfer1_uv = 1e6*onoise_total
-echo "transfer1_uv = $&transfer1_uv"
-noise v(o1p,o1n) vrefp dec 20 15 4k
-let band1_uv = 1e6*onoise_total
-echo "band1_uv = $&band1_uv"
-noise v(o2p,o2n) vrefp dec 10 10 10g
-let transfer2_uv = 1e6*onoise_total
-echo "transfer2_uv = $&transfer2_uv"
-noise v(o2p,o2n) vrefp dec 20 15 4k
-let band2_uv = 1e6*onoise_total
-echo "band2_uv = $&band2_uv"
 .endc
 .end

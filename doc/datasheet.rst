@@ -13,7 +13,7 @@ Every figure below names its source: the real-number model (with parameters
 from the block simulations at that corner), the schematic, or the extracted
 layout of integrator 1, which is the only block drawn. The run that made each
 figure is named in the last column. Figures marked CI come from the whole
-``signoff run signoff/emmsd.toml`` of the last CI run (commit 5989100), which
+``signoff run signoff/emmsd.toml`` of the last CI run (commit 94b9481), which
 gave SIGNOFF PASS.
 
 Features
@@ -112,9 +112,9 @@ where the row sweeps temperature.
      - -6 dBFS, 1 kHz, 4 kHz band, every corner
      - 71.6 dB (ss, 125 C)
      - 76.0 dB
-     - 77.5 dB (tt, -40 C)
+     - 77.8 dB (tt, -40 C)
      - at least 70 dB
-     - model, ``model`` bench, CI (typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100)
+     - model, ``model`` bench, CI (typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100, before the capacitance and noise decks were merged)
    * - Ones density, use case 1
      - 100 mV DC, 256 cycles after 32, two mismatch samples a corner
      - 0.5977 (153)

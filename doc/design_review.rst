@@ -55,7 +55,7 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - minor
      - Cs raised to 0.75 pF (375 fF unit), flicker allocated 12 µVrms with about
        50 µm² per input device.
-     - Model's ``sndr_stretch`` row with noise from ``.noise``: 74.9 dB at ff,
+     - Model's ``sndr_stretch`` row with noise from ``.noise``: 74.6 dB at ff,
        125 C and 71.6 dB at ss, 125 C, so the stretch is still missed (signoff/pending)
      - run
    * - 5

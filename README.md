@@ -45,13 +45,13 @@ judged on the extracted netlist, although signoff labels every analog row "met o
 the schematic" because the rest of each bench is schematic.
 
 The table is `spec/table.md` of the last whole `.ci/run` on a clean clone of this
-tree's code (commit 5989100): `signoff/emmsd.toml` and `signoff/int1.toml` both
+tree's code (commit 94b9481): `signoff/emmsd.toml` and `signoff/int1.toml` both
 gave SIGNOFF PASS, with all planted faults caught. Every uc1, uc2 and offset
 record of that run completed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.516 | met on the schematic |
+| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.803 | met on the schematic |
 | integrator-1 OTA DC gain (extracted) | at least 50 | 57.1 | dB | ss_cold temp=125 | 57.1 | 64.603 | met on the schematic |
 | integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.02571 | % | ss_cold temp=-40 | 0.0019788 | 0.02571 | met on the schematic |
 | integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49916 |  | ss_cold temp=125 sample 2 | 0.49916 | 0.50043 | met on the schematic |
@@ -67,14 +67,14 @@ record of that run completed.
 | worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 398.23 | ns | tt | 398.23 | 398.23 | met |
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
 | detailed-route violations of the controller in the kit's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.516 | missed on the schematic (stretch) |
+| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.803 | missed on the schematic (stretch) |
 | input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.98466 | mV | tt, sigma of 20 samples | 0.98466 | 0.98466 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| SNDR at -6 dBFS by corner | 77.5 and 74.1 dB at tt (-40 C, 125 C), 76.7 and 71.6 dB at ss_cold, 77.4 and 74.9 dB at ff_hot; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on the same commit |
+| SNDR at -6 dBFS by corner | 77.8 and 74.0 dB at tt (-40 C, 125 C), 75.9 and 71.6 dB at ss_cold, 77.4 and 74.6 dB at ff_hot; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
 | Stretch SNDR of 76 dB | missed at three of six cases, worst 71.6 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
 | Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
@@ -192,14 +192,16 @@ estimated wire loads.
 
 The budget is 5 minutes of one thread for a 300-cycle transistor record, and 30
 minutes for the whole CI run on 8 cores within CI's hard limit of 120 minutes.
-Neither is met (`record_cpu` and `ci_time` in signoff/pending).
+The CI run is inside its budget; a record is not (`record_cpu` in
+signoff/pending).
 
-The last whole `.ci/run` on a clean clone took 36.9 minutes on 8 cores and 208.7
-core-minutes, as printed by `.ci/run` itself, while a two-job `make robust` ran
-beside it for its first 20 minutes. On a 2-core machine the same work would need
-about 105 minutes. `signoff/emmsd.toml` and `signoff/int1.toml` run side by side.
-Each bench's share, summed over its runs from their start and end times, so that
-waiting for a core counts too:
+The last whole `.ci/run` on a clean clone (commit 94b9481) took 29.8 minutes on
+8 cores and 189.7 core-minutes, as printed by `.ci/run` itself; on a 2-core
+machine the same work would need about 95 minutes. `signoff/emmsd.toml` and
+`signoff/int1.toml` run side by side. The run before it (commit 5989100, with a
+two-job `make robust` beside it for its first 20 minutes) took 36.9 minutes and
+208.7 core-minutes. Each bench's share in that earlier run, summed over its runs
+from their start and end times, so that waiting for a core counts too:
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|

@@ -491,6 +491,25 @@ Planted OTA fault no longer caught
    *Fix*: the block fault is planted in the bias schematic, which ``ota1_dc``
    still runs: a 40 µm IB1 unit, caught at ss, 125 C (42.3 dB).
 
+Planted faults in a block about to be drawn
+   *Symptom*: all three circuit faults patched cells/bias.sch. Once the bias
+   is drawn, every bench simulates its extraction, the patch reaches no
+   simulation, and no fault would be caught.
+   *Cause*: after int1 was drawn the block faults moved to the bias, the one
+   schematic that ``ota1_dc``, ``int1_step`` and the model bench still ran.
+   *Fix*: each fault now sits in a part that stays simulated from source once
+   integrator 2, the comparator and the bias are drawn, and is aimed at the
+   cheapest row that sees it. A label slip at the gate of the clock
+   generator's P2PB precharge device (M33 on DELAY2B) loses the VREFP step
+   and is caught by ``int1_settling`` (0.39 % at ss, -40 C). The test mux's
+   outputs crossed in the top level (103 ones of 256 at tt) and integrator 2's
+   outputs crossed at the comparator (256 of 256) are caught by the model's
+   agreement, which one run at typical checks. Two slips were tried and
+   dropped, because no cheap row saw them: every metal3 track of int1 drawn
+   across its whole channel (``int1_step`` 0.072 % at ss, -40 C against
+   0.026 %), and the common-mode switch of the test mux turned on in normal
+   operation (153 ones, as without it, since VCMO gives way to the input).
+
 Metal3 minimum area
    *Symptom*: KLayout M3.d, 7 shapes under 0.144 µm².
    *Cause*: once tracks were cut to their terminals, a net whose one terminal

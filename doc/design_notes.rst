@@ -508,7 +508,7 @@ Planted faults in a block about to be drawn
    dropped, because no cheap row saw them: every metal3 track of int1 drawn
    across its whole channel (``int1_step`` 0.072 % at ss, -40 C against
    0.026 %), and the common-mode switch of the test mux turned on in normal
-   operation (153 ones, as without it, since VCMO gives way to the input).
+   operation (153 ones at tt, as without it).
 
 Metal3 minimum area
    *Symptom*: KLayout M3.d, 7 shapes under 0.144 µm².

@@ -3,7 +3,7 @@ comparator: decision time, supply current and offset, test mux on-resistance
 .param period=976.5625n delay=100n
 .param ramp_start=-20m ramp_stop=20m ramp_cycles=40
 .param square=0 overdrive=0.25m
-.csparam period={period} delay={delay}
+.csparam period={period} delay={delay} supply={vdd}
 
 * Looser settings stop the step control ('timestep too small') at some clock edges and
 * near a balanced decision.
@@ -58,37 +58,44 @@ dc vsignal 0.35 0.85 0.01
 let resistance = 1m/abs(i(vprobe))/1k
 meas dc mux_ron_kohm max resistance
 
-* COARSE OFFSET SEARCH
-* Edge k samples the ramp at start + (k - 0.5) steps. The first high decision at edge k
-* puts the threshold between edges k - 1 and k, so the estimate is start + (k - 1) steps.
+* OFFSET SEARCH
+* Ramps of 4 mV, 1 mV and 0.05 mV a cycle, each stopped at its first high
+* decision. Edge k samples the ramp at start + (k - 0.5) steps. The first high
+* decision at edge k puts the threshold between edges k - 1 and k, so the
+* estimate is start + (k - 1) steps. The next ramp covers one step of the one
+* before on either side of that estimate.
+let level = 0.9*supply
+set high = "$&level"
+let level = delay + period/2
+set after_first = "$&level"
 set start = -20m
 set stop = 20m
-set cycles = 40
-alterparam ramp_start = $start
-alterparam ramp_stop = $stop
-alterparam ramp_cycles = $cycles
-reset
-let stop_time = delay + ($cycles + 1)*period
-tran 1n $&stop_time 0 20n
-let half = 0.5*v(vdd)[0]
-let after_first = delay + period/2
-meas tran coarse_flip when v(q)=$&half rise=1 from=$&after_first > /dev/null
-let estimate = $start + (floor((coarse_flip - delay)/period) - 1)*($stop - $start)/$cycles
-let start = estimate - 1m
-let stop = estimate + 1m
-set start = "$&start"
-set stop = "$&stop"
-
-* FINE OFFSET SEARCH
-alterparam ramp_start = $start
-alterparam ramp_stop = $stop
-reset
-let stop_time = delay + ($cycles + 1)*period
-tran 1n $&stop_time 0 20n
-let half = 0.5*v(vdd)[0]
-let after_first = delay + period/2
-meas tran fine_flip when v(q)=$&half rise=1 from=$&after_first > /dev/null
-let offset = $start + (floor((fine_flip - delay)/period) - 1)*($stop - $start)/$cycles
+set cycles = 10
+foreach pass 1 2 3
+  alterparam ramp_start = $start
+  alterparam ramp_stop = $stop
+  alterparam ramp_cycles = $cycles
+  reset
+  let stop_time = delay + ($cycles + 1)*period
+  stop when time > $after_first when v(q) > $high
+  tran 1n $&stop_time 0 20n
+  delete all
+  let half = 0.5*v(vdd)[0]
+  meas tran flip when v(q)=$&half rise=1 from=$after_first > /dev/null
+  let estimate = $start + (floor((flip - delay)/period) - 1)*($stop - $start)/$cycles
+  if $pass = 1
+    let start = estimate - 4m
+    let stop = estimate + 4m
+    set cycles = 8
+  else
+    let start = estimate - 1m
+    let stop = estimate + 1m
+    set cycles = 40
+  end
+  set start = "$&start"
+  set stop = "$&stop"
+end
+let offset = estimate
 set offset = "$&offset"
 let offset_mv = offset*1k
 print offset_mv
@@ -100,7 +107,11 @@ alterparam ramp_stop = $offset
 alterparam square = 1
 reset
 let stop_time = delay + 9*period
-tran 0.1n $&stop_time 0 2n
+* the run stops once edge 8 has passed
+let last_edge = delay + 8*period + 20n
+stop when time > $&last_edge
+tran 0.1n $&stop_time 0 20n
+delete all
 let half = 0.5*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 let low = 0.1*v(vdd)[0]

@@ -63,7 +63,9 @@ meas dc mux_ron_kohm max resistance
 * decision. Edge k samples the ramp at start + (k - 0.5) steps. The first high
 * decision at edge k puts the threshold between edges k - 1 and k, so the
 * estimate is start + (k - 1) steps. The next ramp covers one step of the one
-* before on either side of that estimate.
+* before on either side of that estimate. A stop condition that begins with
+* time adds a breakpoint there, which moves the waveform that follows, so each
+* condition here begins with a node.
 let level = 0.9*supply
 set high = "$&level"
 let level = delay + period/2
@@ -77,7 +79,7 @@ foreach pass 1 2 3
   alterparam ramp_cycles = $cycles
   reset
   let stop_time = delay + ($cycles + 1)*period
-  stop when time > $after_first when v(q) > $high
+  stop when v(q) > $high when time > $after_first
   tran 1n $&stop_time 0 20n
   delete all
   let half = 0.5*v(vdd)[0]
@@ -109,7 +111,7 @@ reset
 let stop_time = delay + 9*period
 * the run stops once edge 8 has passed
 let last_edge = delay + 8*period + 20n
-stop when time > $&last_edge
+stop when v(clk) > v(cm) when time > $&last_edge
 tran 0.1n $&stop_time 0 20n
 delete all
 let half = 0.5*v(vdd)[0]

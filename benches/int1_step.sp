@@ -12,8 +12,35 @@ vds ds 0 pulse(0 {vdd} 30n 2n 2n {period-2n} {2*period})
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(p2) v(p2e) v(halfref)
+
+* RUN UNTIL PHASE 2 ENDS AFTER THE EIGHTH RISE OF P2
+* The eighth rise comes between 6.3 and 8.3 us, depending on the pulses of the
+* power-up, so the run pauses about every 0.5 us to count the rises and ends
+* 600 ns after the eighth. A stop condition that begins with time adds a
+* breakpoint there, which moves the waveform that follows, so each condition
+* begins with P2.
+stop when v(p2) gt v(halfref) when time gt 6u
 tran 20n 10u 0 1n uic
 let half = v(halfref)[0]
+while time[length(time)-1] lt 10u
+  let count = length(time)
+  let high = v(p2) gt half
+  let rises = mean(high[1,count-1] gt high[0,count-2])*(count-1)
+  delete all
+  if rises ge 8
+    meas tran rise_last when v(p2)=$&half rise=8 > /dev/null
+    let pause = rise_last + 600n
+    if time[length(time)-1] gt pause
+      break
+    end
+    stop when v(p2) lt v(halfref) when time gt $&pause
+    resume
+    break
+  end
+  let pause = time[length(time)-1] + 0.5u
+  stop when v(p2) gt v(halfref) when time gt $&pause
+  resume
+end
 let vod = v(o1p) - v(o1n)
 
 * STEP DOWN AND STEP UP

@@ -6,12 +6,12 @@ proc fail {message} {
 }
 
 proc usage {} {
-    fail "usage: count_ones.tcl ?-file F? ?-skip N? ?-cycles N? ?-after SIGNAL? ?-state P,N? ?-before SECONDS? ?-applied MV? ?-prefix NAME?"
+    fail "usage: count_ones.tcl ?-file F? ?-skip N? ?-cycles N? ?-gap N? ?-after SIGNAL? ?-state P,N? ?-before SECONDS? ?-applied MV? ?-prefix NAME?"
 }
 
 # ARGUMENTS
 
-set options [dict create -file "" -skip 32 -cycles 256 -after "" -state "" -before 100e-9 -applied 0 -prefix ""]
+set options [dict create -file "" -skip 32 -cycles 256 -gap "" -after "" -state "" -before 100e-9 -applied 0 -prefix ""]
 if {[llength $argv] % 2} usage
 foreach {key value} $argv {
     if {![dict exists $options $key]} usage
@@ -28,6 +28,11 @@ foreach key {-skip -cycles} {
 }
 set skip [dict get $options -skip]
 set cycles [dict get $options -cycles]
+set gap [dict get $options -gap]
+if {$gap ne ""} {
+    if {![string is integer -strict $gap] || $gap < 0} {fail "-gap needs a whole number, not '$gap'"}
+    if {[dict get $options -state] eq ""} {fail "-gap needs -state"}
+}
 set applied [dict get $options -applied]
 if {![string is double -strict $applied]} {fail "-applied needs a number of millivolts, not '$applied'"}
 set before [dict get $options -before]
@@ -119,20 +124,32 @@ if {$after ne ""} {
     if {$first < 0} {fail "$after never rises at a DCLK edge"}
 }
 set start [expr {$first + $skip}]
-set stop [expr {$start + $cycles - 1}]
+set windows [list [list $start [expr {$start + $cycles - 1}]]]
+if {$gap ne ""} {
+    set second [expr {$start + $cycles + $gap}]
+    lappend windows [list $second [expr {$second + $cycles - 1}]]
+}
+set stop [lindex $windows end 1]
 if {$stop >= [llength $edges]} {
     fail "[llength $edges] DCLK edges, but the window needs [expr {$stop + 1}]"
 }
 
 # COUNT
 
-set ones 0
-foreach edge [lrange $edges $start $stop] {
-    if {[lindex $edge 3] > [lindex $edge 1] / 2.0} {incr ones}
+proc count {first last} {
+    global edges
+    set ones 0
+    foreach edge [lrange $edges $first $last] {
+        if {[lindex $edge 3] > [lindex $edge 1] / 2.0} {incr ones}
+    }
+    return $ones
 }
+
+set ones 0
+foreach window $windows {incr ones [count {*}$window]}
 set prefix [dict get $options -prefix]
 puts "${prefix}ones = $ones"
-puts "${prefix}ones_density = [format %.6f [expr {double($ones) / $cycles}]]"
+puts "${prefix}ones_density = [format %.6f [expr {double($ones) / ($cycles * [llength $windows])}]]"
 
 # INPUT FROM THE COUNT AND INT1'S STATE
 
@@ -160,21 +177,43 @@ proc at_time {time} {
     return $sample
 }
 
-if {$state ne ""} {
-    if {$stop + 1 >= [llength $edges]} {fail "no DCLK edge after the window to read int1's state"}
-    set offset [expr {[llength $wanted] - 4}]
-    proc differential {sample offset} {
-        return [expr {[lindex $sample $offset] - [lindex $sample [expr {$offset + 1}]]}]
-    }
-    set x0 [differential [at_time [expr {[lindex $edges $start 0] - $before}]] $offset]
-    set x1 [differential [at_time [expr {[lindex $edges [expr {$stop + 1}] 0] - $before}]] $offset]
+# The leak of int1 takes 2 (1 - pole) times the window's mean state off that
+# input. With -gap the bench moves the state between two windows, and the
+# input is interpolated to a mean state of zero, where the modulator keeps it.
+proc window_input {first last} {
+    global edges before cycles state_column
+    set x0 [differential [at_time [expr {[lindex $edges $first 0] - $before}]] $state_column]
+    set x1 [differential [at_time [expr {[lindex $edges [expr {$last + 1}] 0] - $before}]] $state_column]
     set reference 0.0
-    foreach edge [lrange $edges $start $stop] {
-        set reference [expr {$reference + [differential $edge [expr {$offset + 2}]]}]
+    set level 0.0
+    foreach edge [lrange $edges $first $last] {
+        set reference [expr {$reference + [differential $edge [expr {$state_column + 2}]]}]
+        set level [expr {$level + [differential [at_time [expr {[lindex $edge 0] - $before}]] $state_column]}]
     }
     set reference [expr {$reference / $cycles}]
-    set feedback [expr {$reference * (2.0 * $ones - $cycles) / $cycles}]
-    set input [expr {$feedback + 2.0 * ($x1 - $x0) / $cycles}]
+    set feedback [expr {$reference * (2.0 * [count $first $last] - $cycles) / $cycles}]
+    return [list [expr {$feedback + 2.0 * ($x1 - $x0) / $cycles}] [expr {$level / $cycles}]]
+}
+
+proc differential {sample column} {
+    return [expr {[lindex $sample $column] - [lindex $sample [expr {$column + 1}]]}]
+}
+
+if {$state ne ""} {
+    if {$stop + 1 >= [llength $edges]} {fail "no DCLK edge after the window to read int1's state"}
+    set state_column [expr {[llength $wanted] - 4}]
+    lassign [window_input {*}[lindex $windows 0]] input level
+    if {$gap ne ""} {
+        lassign [window_input {*}[lindex $windows 1]] second_input second_level
+        if {abs($second_level - $level) < 0.05} {
+            fail "the windows' mean states differ by [format %.1f [expr {1000.0 * abs($second_level - $level)}]] mV, too little to interpolate"
+        }
+        foreach name {first second} value [list $input $second_input] mean [list $level $second_level] {
+            puts "${prefix}${name}_input_mv = [format %.4f [expr {1000.0 * $value}]]"
+            puts "${prefix}${name}_state_mv = [format %.2f [expr {1000.0 * $mean}]]"
+        }
+        set input [expr {$input - ($second_input - $input) * $level / ($second_level - $level)}]
+    }
     puts "${prefix}input_mv = [format %.4f [expr {1000.0 * $input}]]"
     puts "${prefix}offset_mv = [format %.4f [expr {1000.0 * $input - $applied}]]"
 }

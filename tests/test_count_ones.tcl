@@ -123,6 +123,53 @@ foreach input {0.0123 -0.0341} {
     check "loop_offset_$input" [expr {$status == 0 && $value ne "" && abs($value - (1000 * $input - 5)) < 0.01}] $output
 }
 
+# LEAKY LOOP, TWO WINDOWS
+# An alternating decision with one decision repeated between the windows, as
+# the offset bench drives it. One window is off by 2 (1 - pole) times its mean
+# state, and the two interpolate to the input. Cycle 19 repeats a 0 and lifts
+# the state, cycle 20 repeats a 1 and lowers it.
+proc leaky_loop {path input slip {pole 0.998}} {
+    set state 0.06
+    set levels {}
+    foreach name {loop statep staten vrefp vrefn} {set $name {}}
+    for {set k 0} {$k < 40} {incr k} {
+        set y [expr {$k < $slip ? $k % 2 : ($k + 1) % 2}]
+        lappend loop $y
+        lappend levels $state
+        lappend statep [expr {0.6 + $state / 2}]
+        lappend staten [expr {0.6 - $state / 2}]
+        lappend vrefp 0.85
+        lappend vrefn 0.35
+        set state [expr {$pole * $state + 0.5 * ($input - 0.5 * (2 * $y - 1))}]
+    }
+    waveform $path $loop v(o1p) $statep v(o1n) $staten v(vrefp) $vrefp v(vrefn) $vrefn
+    return $levels
+}
+
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+foreach {input slip} {0.0008 19 -0.0013 20} {
+    set levels [leaky_loop $scratch/leaky.txt $input $slip]
+    set first [mean [lrange $levels 10 17]]
+    set second [mean [lrange $levels 22 29]]
+    lassign [run -file $scratch/leaky.txt -skip 10 -cycles 8 -gap 4 -state o1p,o1n] status output
+    set value [figure $output input_mv]
+    check "leaky_input_$slip" [expr {$status == 0 && $value ne "" && abs($value - 1000 * $input) < 0.01}] $output
+    set value [figure $output first_state_mv]
+    check "leaky_first_state_$slip" [expr {$value ne "" && abs($value - 1000 * $first) < 0.01}] $output
+    set value [figure $output second_state_mv]
+    check "leaky_second_state_$slip" [expr {$value ne "" && abs($value - 1000 * $second) < 0.01}] $output
+    set value [figure $output first_input_mv]
+    check "leaky_first_input_$slip" [expr {$value ne "" && abs($value - 1000 * ($input - 2 * (1 - 0.998) * $first)) < 0.01}] $output
+    lassign [run -file $scratch/leaky.txt -skip 10 -cycles 8 -state o1p,o1n] status output
+    set value [figure $output input_mv]
+    check "leak_shows_in_one_window_$slip" [expr {$status == 0 && $value ne "" && abs($value - 1000 * $input) > 0.1}] $output
+    check "slip_direction_$slip" [expr {($second > $first) == ($slip % 2)}] "$first $second"
+}
+leaky_loop $scratch/unmoved.txt 0.0008 100
+
 # BAD INPUT MUST FAIL
 set cases [file join $here cases]
 foreach {name arguments} [list \
@@ -133,6 +180,11 @@ foreach {name arguments} [list \
     too_few_edges [list -file $scratch/known.txt -skip 100 -cycles 256] \
     bad_option [list -file $scratch/known.txt -skip two] \
     negative_before [list -file $scratch/known.txt -before -1e-9] \
+    gap_not_a_number [list -file $scratch/leaky.txt -skip 10 -cycles 8 -gap x -state o1p,o1n] \
+    negative_gap [list -file $scratch/leaky.txt -skip 10 -cycles 8 -gap -1 -state o1p,o1n] \
+    gap_without_state [list -file $scratch/leaky.txt -skip 10 -cycles 8 -gap 4] \
+    gap_past_the_record [list -file $scratch/leaky.txt -skip 10 -cycles 8 -gap 30 -state o1p,o1n] \
+    state_not_moved [list -file $scratch/unmoved.txt -skip 10 -cycles 8 -gap 4 -state o1p,o1n] \
     no_enable [list -file $scratch/known.txt -after dout_missing]] {
     lassign [run {*}$arguments] status output
     check "fails_on_$name" [expr {$status != 0}] $output

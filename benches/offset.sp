@@ -1,27 +1,50 @@
-offset: input-referred offset from a short record of the modulator
+offset: input-referred offset of integrator 1 at zero input
 
-* Zero input. The post script adds int1's state change to the count, so a
-* window of 48 cycles after 8 resolves the offset to a fraction of a millivolt.
-.param vind=0
-.include benches/modulator_fixture.spice
+* INPUT
+* The test mux is in the path as in emmsd, and ahead of the fixture, so that
+* integrator 1 takes the same mismatch draws as in the modulator records.
+vinp inps 0 0.6
+rinp inps inp 1k
+cpadinp inp 0 1p
+vinn inns 0 0.6
+rinn inns inn 1k
+cpadinn inn 0 1p
+xmux inp inn vcmo test vinp vinn vdd 0 testmux
 
-* The offset is a balance of a few fC a cycle, and the fixture's chgtol of
-* 100 fC moved it by up to 1.4 mV at ff_hot, so this record keeps ngspice's
-* default of 10 fC.
-.options chgtol=1e-14
+.include benches/int1_fixture.spice
+
+.options reltol=1e-3 klu
 
 vtm tms 0 0
 xtest test tms vdig 0 sg13g2_buf_1
+
+* PHASE WIRING
+* The offset is a balance of a few fC a cycle, and emmsd's 15 fF on each phase
+* line moves it by 0.17 mV at tt, so the lines carry them here as well.
+xcwp1 p1 0 cparasitic C=15f
+xcwp1b p1b 0 cparasitic C=15f
+xcwp1e p1e 0 cparasitic C=15f
+xcwp2e p2e 0 cparasitic C=15f
+xcwp2p p2p 0 cparasitic C=15f
+xcwp2pb p2pb 0 cparasitic C=15f
+xcwp2n p2n 0 cparasitic C=15f
+xcwp2nb p2nb 0 cparasitic C=15f
+
+* DECISION PATTERN 0 1 0 1, WITH 0 0 AT CYCLES 22 AND 23
+* The leak of int1 biases the count by its mean state, so the post script
+* reads a window on each side of cycle 23 and interpolates to zero state. The
+* repeated decision lifts the state by one reference step between them.
+vtoggle toggle 0 pulse(0 {vdd} {period+30n} 2n 2n {period-2n} {2*period})
+vslip slip 0 pwl(0 0 {23*period+30n} 0 {23*period+32n} {vdd})
+xslip ds toggle slip vdig 0 sg13g2_xor2_1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(dclk) v(dout) i(vdd) v(xdut.o1p) v(xdut.o1n) v(vrefp) v(vrefn)
-tran 20n 60u uic
-meas tran idd_avg avg i(vdd) from=10u to=60u
-let idd_ua = -1e6*idd_avg
-print idd_ua
-wrdata dout.txt v(vdd) v(dclk) v(dout) v(xdut.o1p) v(xdut.o1n) v(vrefp) v(vrefn)
+save v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vrefp) v(vrefn)
+tran 20n 31u uic
+let dout = v(d)
+wrdata dout.txt v(vdd) v(dclk) dout v(o1p) v(o1n) v(vrefp) v(vrefn)
 .endc
 .end

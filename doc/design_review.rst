@@ -264,3 +264,67 @@ to 25 come from the crossed-corner runs.
      - ``make crossed``; the model at ss, 125 C with wcs passives, its worst
        locked case. The crossed cases were not run through the model
      - run
+
+Review of the signed-off circuit
+--------------------------------
+
+The signed-off tree was reviewed with a clean-clone CI run, the model without
+noise and copies of the use-case-1 deck. Rows 26 to 29 are the findings on CI's
+cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 26
+     - ``.ci/run`` on a clean clone took 55.6 minutes and 346.6 core-minutes on
+       one 8-core machine of the project's kind and 189.7 core-minutes on
+       another. On the 2 cores that the kind guarantees, the slower machine
+       would need about three hours against CI's 120-minute limit. The 20
+       offset records alone were a fifth of it, for a stretch row.
+     - major
+     - The offset row on integrator 1 alone, with its clock generator, bias,
+       integrator 2's sampling network and a decision from the bench. Cheaper
+       block decks for the model bench (OTA gain sweep, comparator offset
+       search, settling run). Faults aimed at the cheapest row that sees them.
+       The records' cost counted as device evaluations per cycle.
+     - ``.ci/run`` core-minutes against the old tree's on one machine
+       (doc/results/ci_cost.rst)
+     - open
+   * - 27
+     - Two thirds of 346.6 core-minutes is 231, at least 115 minutes on 2 cores
+       before ``make test`` and the longest record, so CI would still overrun
+       once the next blocks are drawn.
+     - major
+     - The aim is half of the old tree's core-minutes, measured on one machine,
+       and a final CI run on 2 cores within 90 minutes.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone
+     - open
+   * - 28
+     - A record budget in minutes, set on the faster machine, allows about 9
+       minutes on the slower one, and a count of Newton iterations alone misses
+       the devices that drawing adds.
+     - major
+     - A record's cost is stated as device evaluations per simulated cycle
+       (Newton iterations times MOS devices), with half of the old tree's count
+       as the target.
+     - ``record_cpu`` in signoff/pending; the records print their Newton
+       iterations
+     - open
+   * - 29
+     - All three circuit faults patched cells/bias.sch. Once the bias is drawn,
+       every bench simulates its extraction, no fault is caught and
+       ``signoff/emmsd.toml`` cannot pass.
+     - blocking
+     - The faults moved to parts that stay simulated from source: a gate label
+       in the clock generator (caught by ``int1_settling``), and the test mux's
+       outputs and integrator 2's outputs crossed in the top level (caught by
+       the model's agreement with the transistors).
+     - the fault checks of ``signoff run signoff/emmsd.toml``
+     - run

@@ -59,6 +59,29 @@ Settling figure followed the print step
    time constant of about 25 ns.
    *Fix*: a 1 ns maximum step in ``int1_step``, which doubles its run time.
 
+A stop condition on time moved the waveform
+   *Symptom*: ``int1_step`` read 0.0060531 % at tt, -40 C, against 0.0060334 %,
+   once the run paused with ``stop when time > 6u``.
+   *Cause*: ngspice sets a transient breakpoint at the time of every stop
+   condition whose first operand is ``time``. The breakpoint cuts the order and
+   the step, which moves the waveform after it. A condition that starts with a
+   number (``6u lt time``) crashes ngspice 45.
+   *Fix*: every stop condition starts with a node (``stop when v(p2) gt
+   v(halfref) when time gt 6u``). Pauses and ``resume`` then leave the figure
+   the same to every printed digit.
+
+Gain table followed the sweep's start
+   *Symptom*: a 50 µV sweep over only the inputs that take the output to
+   ±0.8 V read ``av_db_*`` up to 4e-4 dB apart from the full sweep, and the
+   model's SNDR moved by -0.72 to +0.63 dB over the six cases.
+   *Cause*: each DC point starts from the solution before it, so at reltol
+   1e-4 the table carries solver noise in its last digits, and a single
+   1e-4 dB change in it moves the model's SNDR by up to 0.64 dB. That is the
+   scatter of the SNDR figure itself.
+   *Fix*: the fine sweep starts at -200 mV after a ``reset`` and stops 1 mV
+   past 0.8 V of output, so the table is that of the full sweep. Note that
+   ``reset`` also clears the counters of ``rusage``.
+
 uc2 ran twice as long as uc1
    *Symptom*: 350 time points a cycle in uc2 against 176 in uc1, from the
    first cycle, before the controller counted anything.

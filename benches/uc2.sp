@@ -38,6 +38,7 @@ set xtrtol=7
 save v(vdd) v(dclk) v(dout) i(vdd) v(halfref) v(test) v(test_en_a) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(pass)
 tran 20n 300u uic
+rusage traniter accept rejected
 
 * CONTROLLER'S VERDICT
 let half = v(halfref)[0]

@@ -51,6 +51,11 @@ A longer print step broke the power-up
    both ff_hot samples ran through (count 128, ``signoff sim ... uc2 --corner
    ff_hot --samples 2``). The records are back on the 20 ns cap and the plain
    ramp, and keep chgtol at 100 fC.
+   *Later*: with trtol 14 and a 100 ns maximum step, and a corner every 20 ns on
+   the ramp, ``make robust`` stopped at tt (sample 3, 3.68 µs) and ss_cold
+   (sample 7, 4.60 µs), both in the quiet part of a cycle while the bias and the
+   integrators settled from power-up; with trtol 80 and the plain ramp one stopped
+   at 1.48 µs. A 50 ns maximum step ran through the first 5 µs of all 24.
 
 Settling figure followed the print step
    *Symptom*: ``int1_step`` read 0.031 % at ss, -40 C, and 0.077 % once the
@@ -183,6 +188,148 @@ A record took more than 5 minutes
    -0.223, -0.219 and +0.096 mV, and with the old clock generator +0.682 mV at
    ff_hot, while the 100 ns step alone left it unchanged.
 
+A record cost 530 Newton iterations a cycle
+   *Symptom*: the nominal uc1 record at tt took 158,556 Newton iterations for
+   its 299 cycles, 530 a cycle. Every iteration evaluates all 308 MOS devices of
+   the record (296 in the IP and 12 in the bench's kit buffers, counted as the
+   PSP instances in ngspice's ``listing e`` of the deck), so a cycle costs
+   163,000 device evaluations on any machine. uc1, uc2 and robust now print
+   ngspice's ``rusage`` counts (``Transient iterations``, accepted and rejected
+   time points) after the transient, so every run.log carries them.
+   Nominal records on a33099c, schematic with integrator 1 extracted:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Record
+        - tt
+        - ss_cold
+        - ff_hot
+      * - uc1, iterations a cycle
+        - 530.3
+        - stopped at 112.3 µs (entry "Records ended in NaN as phase 1 started")
+        - 498.3
+      * - uc2, iterations a cycle
+        - 546.0
+        - 555.7
+        - 526.0
+      * - uc1 figures
+        - 154 ones, 21.005 µA
+        - none
+        - 154 ones, 35.999 µA
+      * - uc2 figures
+        - count 129, 21.039 µA
+        - count 128, 13.462 µA
+        - count 128, 36.133 µA
+
+   *Cause*: a cycle holds about 107 accepted and 17 rejected time points at 4.3
+   iterations each. Some 44 points sit on the 20 ns step cap between the edges
+   and converge in 2 iterations. The other 60 to 65 points fall in the 50 ns
+   after each clock edge and take about 5.5 iterations with the rejected
+   ones.
+   Each breakpoint of the clock cuts the step to a tenth and the order to one.
+   *Attempts*: each row stands alone against the tree. Iterations a cycle are
+   those of 10 to 30 µs of the nominal uc1 deck, where the whole records give the
+   same figure (530, 543 and 503), except in the last row, which gives whole
+   records. Stuck cycles are those of the entry "The comparator stayed at its
+   balance point", in 58 cycles from 3 to 60 µs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Iterations a cycle, tt / ss_cold / ff_hot
+        - Figures
+        - ``make robust``
+      * - none
+        - 530 / 543 / 503
+        - stuck cycles 0 / 2 / 1
+        - 24 of 24 (doc/results)
+      * - 1: reltol 2e-3 and trtol 20
+        - 367 / 384 / 338
+        - not run
+        - not run
+      * - 2: as 1, 100 ns maximum step, supply ramp with a corner every 20 ns
+        - 294 / stopped at 4.68 µs / 272
+        - not run
+        - not run
+      * - 3: as 1 with trtol 40 and a 50 ns maximum step
+        - 276 / 279 / 244
+        - ff_hot averaged 47 to 51 µA in 7 of 19 windows of 2 µs, against 36 µA
+        - not run
+      * - 4: corners in the clock at 10, 14, 18 and 22 ns, tolerances of the tree
+        - 7 to 8 % more over 0 to 60 µs
+        - stuck cycles 0 / 0 / 0
+        - not run
+      * - 5: trtol 80, 100 ns maximum step, clock corners at 10, 14 and 18 ns
+        - 285 / 303 / 263
+        - stuck cycles 0 / 0 / 0
+        - 22 of 24 (tt sample 2 at 42.98 µs, ss_cold sample 3 at 1.48 µs)
+      * - 6: as 5 with trtol 14 and the supply ramp of row 2
+        - 383 / 393 / 362
+        - stuck cycles 0 / 0 / 0
+        - 22 of 24 (tt sample 3 at 3.68 µs, ss_cold sample 7 at 4.60 µs)
+      * - 7: as 6 with a 50 ns maximum step
+        - whole records: uc1 400 / 411 / 378, uc2 415 / 420 / 386
+        - uc1 154, 154, 154 ones at 21.024, 13.490, 36.075 µA; uc2 127, 128, 128
+          at 21.022, 13.498, 36.094 µA
+        - 23 of 24 (ff_hot sample 6 at 48.84 µs)
+
+   Also tried and not kept, over 0 to 30 µs at tt unless said:
+
+   - a 50 ns maximum step alone: 11 to 13 % fewer iterations at the three
+     corners;
+   - reltol 2e-3 alone: 20 to 21 % fewer at the three corners;
+   - trtol 10 and 20 alone: 10 and 25 % fewer;
+   - chgtol 1 pF: 28 % fewer, and the supply over 10 to 30 µs read 21.99 µA
+     against 21.02 µA;
+   - abstol of 100 pA with vntol of 10 µV on top of row 1: 4 to 5 % fewer;
+   - maxord 3, itl4 of 3 or 30 and minbreak 3 ns: the same run;
+   - clock edges shaped by tanh of a sine, without breakpoints: 37 % more at tt,
+     and ss_cold stopped at 20.5 µs.
+
+   The looser truncation bounds let the clock generator's delay nodes change by
+   the whole supply in one step (up to 1.3 V at trtol 20 and above, against 0.58
+   to 0.84 V on the tree), which is how the stop of row 5 at tt began (entry
+   "Records ended in NaN as phase 1 started"). A 100 ns maximum step stopped
+   records while the bias and the integrators still settled from power-up
+   (entry "A longer print step broke the power-up"). Row 7 cuts a record's
+   iterations by 24 to 27 %, reads the same ones in uc1 at tt and ff_hot and
+   the same count in uc2 at ss_cold and ff_hot, and moves the supply by 0.02 to
+   0.08 µA and uc2's count at tt from 129 to 127. On one core of this machine
+   (8 cores, Intel(R) Xeon(R) Processor @ 2.00GHz (KVM)) the 64-cycle robust deck at
+   tt, nominal, took a median of 115.6 core-seconds (1.93 core-minutes, 116 s
+   wall) with row 7 against 139.4 (2.32 core-minutes, 140 s wall) on the tree,
+   three whole-process runs of each taken in turn, ratio 0.74 to 0.86, for
+   26,491 against 33,755 iterations.
+   *Result*: no change is kept. Each of the three rows taken through ``make
+   robust`` stopped one or two of its 24 records, and row 7 stopped in the
+   comparator's output chain, as the nominal uc1 record at ss_cold does on the
+   tree. We found no way to half the cost on the present circuit: the points
+   that remain are the edges', where the truncation bound or breakpoints must
+   hold the step near 0.5 ns while the clock generator and the comparator
+   switch.
+
+The comparator stayed at its balance point
+   *Symptom*: some cycles drew 20 to 40 pC more from VDD than their neighbours. In
+   the nominal uc1 deck 0, 2 and 1 of 58 cycles at tt, ss_cold and ff_hot kept
+   SETB and RESETB both above 0.25 V 150 ns into phase 1; at trtol 40 two cycles
+   at ff_hot averaged 64.8 and 74.4 µA against 36.1 µA.
+   *Cause*: in cycle 20 at ss_cold the comparator's input was +1.4 mV. As the
+   drains fell the step grew to 1.3 and then 2.6 ns, SETB and RESETB swapped
+   places from one step to the next (0.687 and 0.614 V, then 0.482 and 0.586 V)
+   and came to rest at 0.512 V each for the rest of phase 1, where both of the
+   StrongARM's output inverters conduct. Gear integration damps a growing mode
+   once the step is a few times its time constant, about 1 ns here, and the
+   truncation bound cannot see a regeneration that starts from microvolts. The
+   latch still took a side, so every cycle gives a bit, but over those 58 cycles
+   the supply read 0.16 µA more at ss_cold and 0.50 µA more at ff_hot than with
+   the fix below.
+   *Fix, not yet taken*: three or four flat corners in the clock waveform 10 to
+   22 ns after its rising edge hold the step under 2 ns there, and no cycle stays
+   at the balance point in the same 58 cycles, for 7 to 8 % more iterations
+   (row 4 above). Alone the corners have not been through ``make robust``.
+
 Operating point failed at -40 C
    *Symptom*: "Transient op failed, timestep too small" with trouble at the clock
    pin.
@@ -236,6 +383,17 @@ Records ended in NaN as phase 1 started
    weak-keeper latch above. The decision at 0.25 mV takes 9 to 12 ns (comparator
    bench), far inside the 470 ns before P2P and P2N need it, and ``make robust``
    completes 24 of 24 together with the new clock generator (doc/results).
+   *Later*: on a33099c the nominal uc1 record at ss_cold stops at 112.317 µs, 12 ns
+   after a rising CLK edge. In the last accepted step, 1.09 ns long, SETB fell from
+   0.875 to 0.511 V, and SET (0 to 0.75 V), LATQB (1.14 to 0.49 V), Q (0 to
+   0.71 V), the clock generator's DB (1.14 to 0.08 V) and DOUT switched part way
+   within it. A record of ``make robust`` at ff_hot (sample 6, row 7 of the entry
+   "A record cost 530 Newton iterations a cycle") stopped the same way at
+   48.837 µs, with LATQ pushed to -0.13 V. On the tree these nodes change by the
+   whole supply in one step at every corner. 24 fF of cap_cmim on SET, RESET, LATQ
+   and LATQB (a scratch copy of the netlist) lowered SET's largest step from 1.13
+   to 1.27 V to 0.81 to 1.10 V, and Q still moved by 1.12 to 1.30 V, so that much
+   does not hold the chain. The output chain stays open.
 
 Comparisons in ngspice control blocks
    *Symptom*: uc2 printed a count of 0 and left files named ``half`` behind.

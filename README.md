@@ -221,7 +221,13 @@ of wall time, each on one thread with the machine's 8 threads shared by about te
 runs. Measured three at a time, they took 4.8 to 5.9 minutes with a 100 ns
 maximum step that was taken out again after it stopped uc2 at ff_hot in CI.
 
-Most of each cycle's time goes to the 20 ns after each clock edge, where the
+A record's cost is counted in Newton iterations, which ngspice prints after the
+transient of every uc1, uc2 and robust run (`Transient iterations` in its
+run.log). The nominal uc1 record at tt takes 530 a simulated cycle, and each
+iteration evaluates the record's 308 MOS devices, so a cycle costs about 163,000
+device evaluations on any machine; uc2 takes 526 to 556 at the three corners
+(extracted int1, a33099c, design notes, "A record cost 530 Newton iterations a
+cycle"). Most of each cycle's time goes to the 20 ns after each clock edge, where the
 clock generator, the switches and the comparator move, and 90 % of it is the
 devices' load. The clock generator's delay nodes now drive MOS capacitors and stay
 inside the rails, which let the records run at a chgtol of 100 fC and cut their

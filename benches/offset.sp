@@ -1,8 +1,7 @@
 offset: input-referred offset of integrator 1 at zero input
 
 * INPUT
-* The test mux is in the path as in emmsd, and ahead of the fixture, so that
-* integrator 1 takes the same mismatch draws as in the modulator records.
+* The test mux is in the path as in emmsd.
 vinp inps 0 0.6
 rinp inps inp 1k
 cpadinp inp 0 1p
@@ -11,7 +10,21 @@ rinn inns inn 1k
 cpadinn inn 0 1p
 xmux inp inn vcmo test vinp vinn vdd 0 testmux
 
-.include benches/int1_fixture.spice
+.include benches/int1_sources.spice
+
+* BLOCKS
+* Mismatch draws are taken in netlist order. Integrator 1 and its load follow
+* the test mux, in emmsd's order, so they take the draws they have in the
+* modulator records.
+xint1 vinp vinn vrefp vrefn vcmi o1p o1n s1p s1n p1 p1b p1e p2e p2p p2pb p2n p2nb ib1 vcmo vdd 0
++ int1
+xload o1p o1n vrefp vrefn vcmi vcmi vcmi vcmo vcmo p1 p1b p1e p2e p2p p2pb p2n p2nb vdd 0 int2_sc
+xclk clk d p1 p1b p1e p1eb p2 p2b p2e p2eb p2p p2pb p2n p2nb dclk vdd 0 clockgen
+xbias ib1 ib2 vcmi vcmo vdd 0 bias
+
+* DECISION FROM THE BENCH
+xdbuf d ds vdig 0 sg13g2_buf_1
+xdclk dclkl dclk vdig 0 sg13g2_buf_1
 
 .options reltol=1e-3 klu
 

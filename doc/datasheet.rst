@@ -251,6 +251,9 @@ Limitations
 - The stretch SNDR of 76 dB is missed at three of six cases (71.6 dB at ss,
   1.14 V, 125 C).
 - Only integrator 1 is drawn.
-- One 300-cycle transistor record took 6.6 to 9.4 minutes of one thread in
-  the last CI run, against the project's budget of 5 (signoff/pending,
-  ``record_cpu``).
+- One 300-cycle transistor record costs 153,500 to 171,200 device
+  evaluations a simulated cycle (Newton iterations times its 308 MOS
+  devices, nominal records of tree a33099c), against a target of half of
+  that (signoff/pending, ``record_cpu``). On an 8-core Intel(R) Xeon(R)
+  Processor @ 2.00GHz one uc1 record took 8.7 to 10.2 minutes of one core
+  and one uc2 record 8.6 to 11.8 (doc/results/ci_cost.rst, old tree).

@@ -22,6 +22,56 @@ Top-plate switches are NMOS only
 Modulator benches
 -----------------
 
+Fixed pattern left the leak in the offset
+   *Symptom*: integrator 1 alone with a fixed 1 1 0 0 pattern read -0.42 or
+   -0.25 mV at tt, depending on the pattern's phase.
+   *Cause*: after start-up the state walks about 90 mV off zero on average,
+   and the leak (pole about 0.9995) takes 2 (1 - pole) times the mean state
+   off the count, about 1 mV per volt. The modulator holds its mean state near
+   zero (+4 mV).
+   *Fix*: two 4-cycle windows either side of one repeated decision, which moves
+   the state by 0.25 V, with the input interpolated to zero state. Moving the
+   state up instead of down changed the result by 0.003 mV or less.
+
+Phase wiring missing from the integrator-1 fixture
+   *Symptom*: the leak-corrected offset at tt read -0.335 mV, against -0.487 mV
+   from the modulator.
+   *Cause*: emmsd puts 15 fF on each of the eight phase lines and the fixture
+   had none. The slower edges change the switches' charge balance by 0.17 mV.
+   *Fix*: the offset bench carries the eight capacitors and reads -0.502 mV.
+   ``int1_gain`` and ``int1_step`` still run without them, and what they do to
+   gain and settling was not checked.
+
+Slow start of VCMI
+   *Symptom*: the offset estimated every two cycles drifted from -0.51 to
+   -0.45 mV over cycles 8 to 24 at tt, and was still settling at ff_hot.
+   *Cause*: VCMI settles from 0.37 to 0.30 V over about 20 µs, and the
+   summing-node common mode follows it.
+   *Fix*: the first window starts at edge 17. Starting at 9 would read 0.03 to
+   0.05 mV more negative.
+
+Offset depends on reltol
+   *Symptom*: at reltol 1e-4 sample 1 reads -0.396 mV on integrator 1 alone
+   and -0.399 mV in the modulator, against -0.457 and -0.481 mV at 1e-3.
+   *Cause*: the figure is a balance of a few fC a cycle, so both decks carry
+   about the same 0.06 to 0.08 mV of integration error.
+   *Fix*: none. Both stay at 1e-3, where the error is nearly the same in every
+   sample.
+
+Integrator-1 gain broken in two samples at ss, -40 C
+   *Symptom*: with integrator 1 first in the fixture's netlist order, so that
+   the bias, the clock generator and the buffers drew other mismatch values,
+   ``int1_gain`` at ss, 1.14 V, -40 C read 0.4872 in sample 10 and 0.4993 in
+   sample 9, with fit residuals of 15.2 and 4.2 mV against 14 to 79 µV in the
+   other samples and poles of 0.991 and 0.984 (CI run on a06ef7a). The row
+   failed.
+   *Cause*: not found. The transient itself is broken in those two draws, not
+   the fit.
+   *Fix*: none yet. The fixture is back in its first order, whose ten samples
+   read 0.49987 to 0.50034 as before, and the offset deck places its own blocks
+   after the test mux. The finding stays open in signoff/pending
+   (``int1_gain_draws``).
+
 Transient ran at 7 s per simulated microsecond
    *Symptom*: a 300-cycle record would have taken 36 minutes.
    *Cause*: a 2 ns print step capped the time step, and the tolerance of the

@@ -295,7 +295,7 @@ cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
        search, settling run). Faults aimed at the cheapest row that sees them.
        The records' cost counted as device evaluations per cycle.
      - ``.ci/run`` core-minutes against the old tree's on one machine
-       (doc/results/ci_cost.rst)
+       (doc/results/ci_cost.rst): 292.6 against 340.8
      - open
    * - 27
      - Two thirds of 346.6 core-minutes is 231, at least 115 minutes on 2 cores

@@ -44,10 +44,15 @@ parameters come from the model bench's own block simulations at that corner
 judged on the extracted netlist, although signoff labels every analog row "met on
 the schematic" because the rest of each bench is schematic.
 
-The table is `spec/table.md` of the last whole `.ci/run` on a clean clone of this
-tree's code (commit 94b9481): `signoff/emmsd.toml` and `signoff/int1.toml` both
-gave SIGNOFF PASS, with all planted faults caught. Every uc1, uc2 and offset
-record of that run completed.
+The table is `spec/table.md` of `.ci/run` on a clean clone of a33099c, run on 2
+cores of an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz: `signoff/emmsd.toml` and
+`signoff/int1.toml` both gave SIGNOFF PASS, with every figure equal to the run
+of that tree named in earlier notes. Since then the offset row runs on
+integrator 1 alone and the planted faults moved (figures below, from the
+clean-clone run of a06ef7a on 8 cores of the same machine). That run had the
+integrator-1 fixture in another netlist order, which drew other mismatch values
+and moved int1_gain, int1_step and the SNDR's best case; its int1_gain row
+failed, and the order was put back (Simulation time).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,9 +94,9 @@ Other figures, each from the run named:
 | Ones density, use case 1 | 154 of 256 (0.6016) in both tt samples, 153 and 154 at ss_cold and at ff_hot | extracted int1, CI run, uc1 samples 1 and 2 |
 | Analog supply current | 21.0 and 21.2 µA at tt (at most 30); 13.5 µA at ss_cold; 36.1 and 36.3 µA at ff_hot | extracted int1, CI run, uc1 |
 | Test count, use case 2 | 128 at tt and ff_hot, 127 and 129 at ss_cold, pass and done high | extracted int1, CI run, uc2 at every corner |
-| Input-referred offset | -2.28 to +1.68 mV over 20 samples, sigma 0.98 mV | extracted int1, CI run, offset at tt |
+| Input-referred offset | -2.27 to +1.67 mV over 20 samples, sigma 0.983 mV; five samples within 0.040 mV of the modulator record at tt, and nominal figures within 0.001 mV at every corner | extracted int1 alone with its clock generator, bias, test mux and integrator 2's sampling network, offset at tt in the a06ef7a run |
 | Controller | 0 failed checks of 44,124 (testbench) and 290 (reset test); 219 cells, 121.6 × 121.6 µm die; setup slack 398.2 ns and hold slack 0.125 ns, worst of slow and fast with a 5 % derate; no route violation | RTL in Icarus and routed layout with OpenRCX parasitics, `ctrl_sim` and `ctrl_flow` in the signoff run (doc/controller.rst) |
-| Planted faults | bias_ib1_width caught by ota1_gain and, as bias_ib1_width_model, by the model's SNDR (57 to 64 dB in a scratch run); bias_ib1_half_unit caught by int1_settling; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the CI run's fault checks |
+| Planted faults | clockgen_p2pb_gate (a gate label in the clock generator) caught by int1_settling (0.19 to 0.75 % at four of six cases); emmsd_input_swap (103 ones at tt) and emmsd_cmp_swap (256 ones) caught by the model's agreement; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the fault checks of the a06ef7a run (4 of 4) and of signoff/int1.toml |
 | DC range, 0.40 V at ss, 1.14 V, 125 C | 230 of 256 ones (0.8984), 0.4 count under (1+u)/2; 24.5 µA | extracted int1, `make dc_range`, doc/results/dc_range.txt |
 | Short records that run through | 24 of 24 on the 20 ns step cap (9 of 24 on the first circuit) | extracted int1, `make robust`, doc/results/robust.txt |
 | Block rows at ten crossed corners | all 90 checks hold; OTA gain at ±0.343 V a side down to 32.1 dB at 1.14 V, 125 C | extracted int1, `make crossed`, doc/results/crossed.txt |
@@ -108,10 +113,10 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Main job: the telemetry conversion (use case 1) at typical, printing the ones density and the supply current | `make uc1` |
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
-`make uc1` runs the nominal record at tt on one ngspice thread. With the present
-clock generator it read 153 ones of 256 (0.5977) at 21.01 µA, in 5.6 minutes of
-one thread with two other records beside it and the 100 ns step cap that has
-since been taken out (design notes).
+`make uc1` runs the nominal record at tt on one ngspice thread. It read 154 ones
+of 256 (0.6016) at 21.005 µA on the circuit of a33099c, which this tree keeps. A record takes 8.7 to 10.2
+minutes of one core of an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz
+(doc/results/ci_cost.rst).
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
 schematics with xschem and the kit's xschemrc, compiles the controller for
@@ -190,50 +195,49 @@ estimated wire loads.
 
 ## Simulation time
 
-The budget is 5 minutes of one thread for a 300-cycle transistor record, and 30
-minutes for the whole CI run on 8 cores within CI's hard limit of 120 minutes.
-The CI run is inside its budget; a record is not (`record_cpu` in
-signoff/pending).
+Every time here was taken on one 8-core machine of the project's kind, an
+Intel(R) Xeon(R) Processor @ 2.00GHz (KVM) as `lscpu` names it, and core-minutes
+are user plus system time. Machines of one kind differ by nearly a factor of two
+in speed, so a record's cost is also given as a count that no machine moves:
+device evaluations a simulated cycle, Newton iterations (printed by ngspice after
+every uc1, uc2 and robust transient) times the record's 308 MOS devices.
 
-The last whole `.ci/run` on a clean clone (commit 94b9481) took 29.8 minutes on
-8 cores and 189.7 core-minutes, as printed by `.ci/run` itself; on a 2-core
-machine the same work would need about 95 minutes. `signoff/emmsd.toml` and
-`signoff/int1.toml` run side by side. The run before it (commit 5989100, with a
-two-job `make robust` beside it for its first 20 minutes) took 36.9 minutes and
-208.7 core-minutes. Each bench's share in that earlier run, summed over its runs
-from their start and end times, so that waiting for a core counts too:
+The budget is the whole CI run within 30 minutes on 8 cores and within CI's
+120-minute limit on 2 cores, and half of the old tree's core-minutes. Neither is
+met yet (`ci_cpu` and `record_cpu` in signoff/pending):
 
-| Bench | Runs | Minutes | Longest run |
+| Run | Cores | Wall | Core-minutes |
 |---|---|---|---|
-| uc2 | 6 | 46.8 | 9.4 min |
-| uc1 | 6 | 44.5 | 8.0 min |
-| offset | 20 | 42.4 | 2.4 min |
-| int1_gain | 60 | 33.1 | 0.7 min |
-| model | 6 | 21.0 | 3.9 min |
-| fault bias_ib1_width_model (model) | 6 | 16.5 | 3.0 min |
-| agree (block simulations, a uc1 record and the model) | 1 | 9.0 | 9.0 min |
-| int1_step and its fault | 12 | 12.7 | 1.4 min |
-| ota1_dc and its fault, ota_loop, bias_start, ctrl_flow, ctrl_sim | 27 | 9.1 | 2.1 min |
-| signoff/int1.toml (DRC, LVS, extraction, int1_dc, fault) | | about 2.5 | 0.6 min |
+| `.ci/run`, clean clone of a33099c (before this work) | 2 (`taskset -c 0,1`) | 181.0 min | 340.8 |
+| `.ci/run`, clean clone of a06ef7a (this work, fixture in its new order) | 8 | 53.6 min | 292.6 |
 
-The records in that run took 6.8 to 8.0 minutes (uc1) and 6.6 to 9.4 minutes (uc2)
-of wall time, each on one thread with the machine's 8 threads shared by about ten
-runs. Measured three at a time, they took 4.8 to 5.9 minutes with a 100 ns
-maximum step that was taken out again after it stopped uc2 at ff_hot in CI.
+The second run had other jobs beside it for its first minutes and failed one
+mismatch sample of `int1_gain` (design notes, "Integrator-1 gain broken in two
+samples at ss, -40 C"); the fixture's order was then put back, which changes
+no bench's cost. Each bench's share, summed over its runs from their start and
+end times, so that waiting for a core counts too (doc/results/ci_cost.rst has
+the old tree's table):
 
-A record's cost is counted in Newton iterations, which ngspice prints after the
-transient of every uc1, uc2 and robust run (`Transient iterations` in its
-run.log). The nominal uc1 record at tt takes 530 a simulated cycle, and each
-iteration evaluates the record's 308 MOS devices, so a cycle costs about 163,000
-device evaluations on any machine; uc2 takes 526 to 556 at the three corners
-(extracted int1, a33099c, design notes, "A record cost 530 Newton iterations a
-cycle"). Most of each cycle's time goes to the 20 ns after each clock edge, where the
-clock generator, the switches and the comparator move, and 90 % of it is the
-devices' load. The clock generator's delay nodes now drive MOS capacitors and stay
-inside the rails, which let the records run at a chgtol of 100 fC and cut their
-Newton iterations by about 40 % (design notes, "A record took more than 5
-minutes"). The offset record keeps the default chgtol, because at 100 fC its
-figure moved by up to 1.4 mV.
+| Bench | Runs | Minutes, old tree on 2 cores | Minutes, this work on 8 cores |
+|---|---|---|---|
+| uc2 | 6 | 60.2 | 75.3 |
+| uc1 | 6 | 55.3 | 64.5 |
+| int1_gain | 60 | 35.7 | 53.1 |
+| offset | 20 | 86.6 | 33.6 |
+| model (block simulations) | 48 | 26.5 | 26.6 |
+| agree | 1 | 15.1 | 14.4 |
+| faults | | 49.9 | 33.0 |
+| int1_step, ota1_dc, ota_loop, bias_start | 24 | 16.1 | 15.2 |
+
+The 8-core run shares each core's memory with more runs at once, so its minutes
+are higher for the same work (int1_gain's 60 unchanged runs: 53.1 against 35.7).
+The offset row now runs on integrator 1 alone (84 to 98 core-seconds a sample
+against 214 to 230 for the modulator record, on one core). The OTA gain sweep,
+the comparator's offset search and the settling run cost 35, 56 and 21 % fewer
+Newton iterations with the same figures (doc/results/ci_cost.rst). The records
+are unchanged: a nominal record costs 153,500 to 171,200 device evaluations a
+cycle, and the best attempt to cut it (24 to 27 % fewer) stopped one record of
+`make robust` (design notes, "A record cost 530 Newton iterations a cycle").
 
 ## Layout of the tree
 

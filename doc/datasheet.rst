@@ -191,7 +191,8 @@ where the row sweeps temperature.
      - 0.98 mV
      -
      - stretch: at most 1.5 mV
-     - transistors, integrator 1 extracted, ``offset``, CI
+     - transistors, integrator 1 extracted with its clock generator, bias and
+       test mux, ``offset``, CI run of a06ef7a
    * - Model against transistors
      - ones density of use case 1, tt
      -

@@ -2,6 +2,14 @@
 
 .include benches/int1_sources.spice
 
+* INPUT
+vinp inps 0 {0.6+vind/2}
+rinp inps vinp 1k
+cpadinp vinp 0 1p
+vinn inns 0 {0.6-vind/2}
+rinn inns vinn 1k
+cpadinn vinn 0 1p
+
 * DECISION FROM THE BENCH
 xdbuf d ds vdig 0 sg13g2_buf_1
 

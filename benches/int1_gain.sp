@@ -3,14 +3,6 @@ int1_gain: charge-transfer gain and leaky-integrator parameters of integrator 1
 .param vind=0.1
 .include benches/int1_fixture.spice
 
-* INPUT
-vinp inps 0 {0.6+vind/2}
-rinp inps vinp 1k
-cpadinp vinp 0 1p
-vinn inns 0 {0.6-vind/2}
-rinn inns vinn 1k
-cpadinn vinn 0 1p
-
 * Gear at the default tolerance fits the same gain as at 1e-4 to 0.01 % in
 * half the time. Trapezoidal integration rings here and biases the leak. KLU's
 * pivoting carries the solver through the gaps where both plates of a sampling

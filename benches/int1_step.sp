@@ -3,14 +3,6 @@ int1_step: integrator 1 settling after a 0.25 V differential step
 .param vind=0
 .include benches/int1_fixture.spice
 
-* INPUT
-vinp inps 0 {0.6+vind/2}
-rinp inps vinp 1k
-cpadinp vinp 0 1p
-vinn inns 0 {0.6-vind/2}
-rinn inns vinn 1k
-cpadinn vinn 0 1p
-
 * carries the solver through the gaps where both plates of Cs float
 .options abstol=1e-9
 

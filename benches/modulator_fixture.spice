@@ -6,15 +6,15 @@
 .param period={1/1.024meg}
 
 * SOLVER
-* The tolerance of the block benches doubles the points at each clock edge,
-* and the count needs far less. KLU's pivoting carries the solver through the
-* gaps where both plates of a sampling capacitor float.
-* Below chgtol a charge's truncation error is bounded absolutely. At 100 fC the
-* few-fF gates of the clock generator and comparator no longer hold the steps
-* near each edge to 0.2 ns, while the phase lines, pads and integrator
-* capacitors keep their relative bound. The 20 ns print step also caps the
-* step between edges; a 100 ns cap stopped uc2 at ff_hot.
-.options reltol=1e-3 klu chgtol=100f
+* A count of 256 decisions and an average current need far less than the
+* block benches' tolerances, so reltol and trtol are loose here. Below chgtol a
+* charge's truncation error is bounded absolutely, so the few-fF gates of the
+* clock generator and comparator do not hold the steps near each edge, while
+* the pads and integrator capacitors keep their relative bound. The print step
+* of the records caps the step between edges at 50 ns; 100 ns stopped records
+* in the power-up. KLU's pivoting carries the solver through the gaps where
+* both plates of a sampling capacitor float.
+.options reltol=2e-3 trtol=40 klu chgtol=100f
 
 * SUPPLIES
 * The supplies ramp up from zero and every transient starts with uic, because
@@ -25,7 +25,11 @@ vdig vdig 0 pwl(0 0 2u {vdd})
 vhalf halfref 0 {vdd/2}
 
 * CLOCK
-vclk clks 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
+* Two corners on the high level, 10 and 16 ns after the rise, are breakpoints
+* that hold the step short while the comparator regenerates. With a loose
+* trtol a 2 ns step there damped the regeneration, the comparator rested at
+* its balance point for the rest of phase 1 and the supply read high.
+vclk clks 0 pwl(0 0 2n {vdd} 10n {vdd} 16n {vdd} {period/2} {vdd} {period/2+2n} 0 {period} 0) r=0
 rclk clks clk 50
 
 * REFERENCE

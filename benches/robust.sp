@@ -10,7 +10,7 @@ xtest test tms vdig 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(dclk) v(halfref) i(vdd)
-tran 20n 62.5u uic
+tran 50n 62.5u uic
 rusage traniter accept rejected
 let record_us = time[length(time) - 1]*1e6
 meas tran idd_avg avg i(vdd) from=10u to=62.5u

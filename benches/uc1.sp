@@ -12,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dclk) v(dout) i(vdd) v(halfref) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
-tran 20n 292u uic
+tran 50n 285u uic
 rusage traniter accept rejected
 
 * WINDOW OF 256 CYCLES AFTER 32

@@ -34,10 +34,10 @@ set wr_vecnames
 * ngspice lowers trtol from 7 to 1 as soon as an XSPICE device is in the
 * circuit, which doubles the time points at every clock edge. xtrtol keeps the
 * step control of the other modulator records.
-set xtrtol=7
+set xtrtol=40
 save v(vdd) v(dclk) v(dout) i(vdd) v(halfref) v(test) v(test_en_a) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 + v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done) v(pass)
-tran 20n 300u uic
+tran 50n 292u uic
 rusage traniter accept rejected
 
 * CONTROLLER'S VERDICT
@@ -56,11 +56,11 @@ print count done_flag pass_flag
 
 * ANALOG FIGURES OVER THE COUNT
 meas tran test_on when v(test)=$&half rise=1
-meas tran idd_avg avg i(vdd) from=$&test_on to=299u
-meas tran vsum1p avg v(xdut.s1p) from=$&test_on to=299u
-meas tran vsum1n avg v(xdut.s1n) from=$&test_on to=299u
-meas tran vsum2p avg v(xdut.s2p) from=$&test_on to=299u
-meas tran vsum2n avg v(xdut.s2n) from=$&test_on to=299u
+meas tran idd_avg avg i(vdd) from=$&test_on to=291u
+meas tran vsum1p avg v(xdut.s1p) from=$&test_on to=291u
+meas tran vsum1n avg v(xdut.s1n) from=$&test_on to=291u
+meas tran vsum2p avg v(xdut.s2p) from=$&test_on to=291u
+meas tran vsum2n avg v(xdut.s2n) from=$&test_on to=291u
 let idd_ua = -1e6*idd_avg
 let vsum1_cm = (vsum1p + vsum1n)/2
 let vsum2_cm = (vsum2p + vsum2n)/2

@@ -74,8 +74,14 @@ def fit(edges, skip, state_nodes=("o1p", "o1n")):
         raise FitError("state and drive do not vary enough to fit three terms")
     residual = state[after] - design @ solution
     pole, gain, offset = solution
+
+    # standard error of the gain from the residual and the design
+    variance = residual @ residual / (len(residual) - 3)
+    gain_error = numpy.sqrt(variance * numpy.linalg.inv(design.T @ design)[1, 1])
+
     return {
         "gain": gain,
+        "gain_standard_error": gain_error,
         "pole": pole,
         "leak_ppm": (1 - pole) * 1e6,
         "fit_offset_mv": offset * 1e3,

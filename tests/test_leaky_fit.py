@@ -2,14 +2,20 @@ import os
 import sys
 import tempfile
 
+import numpy
+
 from check import Suite, run_script
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 SCRIPT = os.path.join(os.path.dirname(HERE), "scripts", "leaky_fit.py")
 CASES = os.path.join(HERE, "cases")
 
+sys.path.insert(0, os.path.dirname(SCRIPT))
+import leaky_fit  # noqa: E402
 
-def write_record(path, pole, gain, offset, cycles=40, swap_decision=False, state_names=("o1p", "o1n")):
+
+def write_record(path, pole, gain, offset, cycles=40, swap_decision=False, state_names=("o1p", "o1n"),
+                 noise=None):
     """State of a leaky integrator around DCLK edges, with a decision held through each cycle."""
     period = 1e-6
     vdd = 1.2
@@ -22,6 +28,8 @@ def write_record(path, pole, gain, offset, cycles=40, swap_decision=False, state
         vref = 0.5
         decision = vdd if (y ^ swap_decision) else 0.0
         after = pole * state + gain * (vin - vref * (2 * y - 1)) + offset
+        if noise is not None:
+            after += noise[n]
         # DCLK rises at n + 0.5 and falls at n + 0.85, the state kicks by a third of
         # the step as DCLK rises and moves on after it
         kick = state + (after - state) / 3
@@ -43,6 +51,18 @@ def run(*arguments):
     return run_script(SCRIPT, *arguments)
 
 
+def noisy_edges(pole, gain, noise):
+    """Edge samples of a leaky integrator under the pattern 1 0 1 1 0, with an error added each cycle."""
+    bits = numpy.array([1, 0, 1, 1, 0] * (len(noise) // 5 + 1))[:len(noise)]
+    state = numpy.zeros(len(noise))
+    state[0] = 0.05
+    for n in range(len(noise) - 1):
+        state[n + 1] = pole * state[n] + gain * (0.1 - 0.5 * (2 * bits[n] - 1)) + noise[n]
+    ones = numpy.ones(len(noise))
+    return {"o1p": 0.6 + state / 2, "o1n": 0.6 - state / 2, "vinp": 0.65 * ones, "vinn": 0.55 * ones,
+            "vrefp": 0.85 * ones, "vrefn": 0.35 * ones, "d": 1.2 * bits, "vdd": 1.2 * ones}
+
+
 def main():
     suite = Suite("leaky_fit")
     check = suite.check
@@ -58,6 +78,31 @@ def main():
             check(f"pole_{pole}", status == 0 and abs(figures.get("pole", 0) - pole) < 1e-6, text)
             check(f"offset_{offset}", status == 0
                   and abs(figures.get("fit_offset_mv", 0) - 1e3 * offset) < 1e-3, text)
+
+        # STANDARD ERROR OF THE GAIN
+        # Exact records leave no residual. With an error of 20 uV a cycle the
+        # spread of the fitted gain over many records is what each fit states.
+        write_record(record, 0.999, 0.5, 0.0)
+        status, figures, text = run("--file", record, "--skip", "2", "--before", "30e-9")
+        check("standard_error_exact", status == 0 and abs(figures.get("gain_standard_error", 1)) < 1e-9, text)
+        generator = numpy.random.default_rng(5)
+        gains = []
+        errors = []
+        for _ in range(400):
+            figures = leaky_fit.fit(noisy_edges(0.999, 0.5, generator.normal(0, 20e-6, 40)), 2)
+            gains.append(figures["gain"])
+            errors.append(figures["gain_standard_error"])
+        spread = numpy.std(gains)
+        stated = numpy.sqrt(numpy.mean(numpy.square(errors)))
+        check("standard_error_spread", 0.85 < stated / spread < 1.15, f"{stated:.3g} stated, {spread:.3g} seen")
+        noise = generator.normal(0, 20e-6, 40)
+        write_record(record, 0.999, 0.5, 0.0, noise=noise)
+        status, small, text = run("--file", record, "--skip", "2", "--before", "30e-9")
+        write_record(record, 0.999, 0.5, 0.0, noise=4 * noise)
+        status_large, large, text_large = run("--file", record, "--skip", "2", "--before", "30e-9")
+        ratio = large.get("gain_standard_error", 0) / max(small.get("gain_standard_error", 0), 1e-30)
+        check("standard_error_scales", status == 0 and status_large == 0 and 3.5 < ratio < 4.5,
+              f"ratio {ratio:.3g} {text} {text_large}")
 
         # OTHER OUTPUT PAIR, AND THAT PAIR SWAPPED
         write_record(record, 0.998, 0.49, 0.0, state_names=("o2p", "o2n"))

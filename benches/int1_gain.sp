@@ -24,5 +24,6 @@ set wr_vecnames
 save v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vinp) v(vinn) v(vrefp) v(vrefn)
 tran 20n 20u uic
 wrdata int1.txt v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vinp) v(vinn) v(vrefp) v(vrefn)
+rusage traniter accept rejected
 .endc
 .end

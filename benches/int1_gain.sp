@@ -1,6 +1,7 @@
 int1_gain: charge-transfer gain and leaky-integrator parameters of integrator 1
 
 .param vind=0.1
+.param ramp=0.5u
 .include benches/int1_fixture.spice
 
 * Gear at the default tolerance fits the same gain as at 1e-4 to 0.01 % in
@@ -21,8 +22,11 @@ set wr_singlescale
 set wr_vecnames
 
 * TRANSFER
+* The fit skips four DCLK edges while the common mode settles from power-up and
+* takes the next six. The tenth edge rises at 9.285 us, just after CLK falls,
+* and the record ends 5 ns later.
 save v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vinp) v(vinn) v(vrefp) v(vrefn)
-tran 20n 20u uic
+tran 20n 9.29u uic
 wrdata int1.txt v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vinp) v(vinn) v(vrefp) v(vrefn)
 rusage traniter accept rejected
 .endc

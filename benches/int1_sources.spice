@@ -7,8 +7,9 @@
 * SUPPLIES
 * The supplies ramp up from zero and every transient starts with uic, because
 * the operating point of the switched loop does not converge at every corner.
-vdd vdd 0 pwl(0 0 2u {vdd})
-vdig vdig 0 pwl(0 0 2u {vdd})
+* Each deck sets the ramp time.
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdig vdig 0 pwl(0 0 {ramp} {vdd})
 vhalf halfref 0 {vdd/2}
 
 * CLOCK

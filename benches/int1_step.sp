@@ -1,6 +1,7 @@
 int1_step: integrator 1 settling after a 0.25 V differential step
 
 .param vind=0
+.param ramp=2u
 .include benches/int1_fixture.spice
 
 * carries the solver through the gaps where both plates of Cs float

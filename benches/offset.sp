@@ -10,6 +10,7 @@ rinn inns inn 1k
 cpadinn inn 0 1p
 xmux inp inn vcmo test vinp vinn vdd 0 testmux
 
+.param ramp=2u
 .include benches/int1_sources.spice
 
 * BLOCKS

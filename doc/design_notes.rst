@@ -57,6 +57,10 @@ Offset depends on reltol
    about the same 0.06 to 0.08 mV of integration error.
    *Fix*: none. Both stay at 1e-3, where the error is nearly the same in every
    sample.
+   With chgtol at 100 fC and a 50 ns maximum step, the records' solver line,
+   samples 1 to 5 at tt read -0.170, -0.003, -0.469, -0.992 and -0.642 mV
+   against -0.457, 0.123, -0.796, -0.969 and -0.919 mV, so the offset bench
+   keeps its own tolerances.
 
 Integrator-1 gain broken in two samples at ss, -40 C
    *Symptom*: with integrator 1 first in the fixture's netlist order, so that
@@ -71,6 +75,34 @@ Integrator-1 gain broken in two samples at ss, -40 C
    read 0.49987 to 0.50034 as before, and the offset deck places its own blocks
    after the test mux. The finding stays open in signoff/pending
    (``int1_gain_draws``).
+
+Half-length gain record
+   *Symptom*: a 9.29 µs ``int1_gain`` record (edges 5 to 10) read up to 8.8e-5
+   from the 20 µs record (tt, 125 C, sample 2: 0.499331 against 0.499243),
+   against a standard error of the fit of about 3e-5.
+   *Cause*: at the default chgtol the fit's residual is an integration error
+   of 20 to 45 µV a cycle that follows the state level. It stays when the
+   decision edge moves or with reltol 1e-4 and trtol 70, and goes with chgtol
+   1 fC or reltol 1e-4.
+   *Fix*: the short record is kept. Against records at chgtol 1 fC, over the
+   six nominal cases and eight mismatch samples, the 20 µs record is off by
+   -4.8e-5 to +4.1e-5 (RMS 2.4e-5) and the short one by -6.1e-5 to +5.9e-5
+   (RMS 3.8e-5), a hundredth of the row's margin, for 0.49 to 0.51 of the
+   Newton iterations. At chgtol 1 fC five transitions match the long record to
+   1.7e-5, but at 0.79 of its cost. The supplies ramp in 0.5 µs; a shorter
+   ramp saves nothing. A tolerance set with ``option`` between ``stop`` and
+   ``resume`` did not change the step count, so one tolerance holds for a
+   whole run.
+
+Common mode sets the skipped edges
+   *Symptom*: the first fitted residuals of ``int1_gain`` read -50 to -125 µV.
+   *Cause*: the summing-node common mode settles from 0.44 to 0.305 V over
+   about 15 cycles, pumped through VCMI, which each phase kicks by 35 to 45 mV
+   and which recovers with a time constant of about 1.7 µs. Ramping the
+   references and input with the supply, or a faster supply ramp, leaves it.
+   With the clock held for three periods after the ramp VCMI reached 0.39 V and
+   the first fits were worse.
+   *Fix*: none. The fit skips four edges, and the clock runs from the start.
 
 Transient ran at 7 s per simulated microsecond
    *Symptom*: a 300-cycle record would have taken 36 minutes.
@@ -347,6 +379,15 @@ A record cost 530 Newton iterations a cycle
         - uc1 154, 154, 154 ones at 21.024, 13.490, 36.075 µA; uc2 127, 128, 128
           at 21.022, 13.498, 36.094 µA
         - 23 of 24 (ff_hot sample 6 at 48.84 µs)
+      * - 8: as 3 (xtrtol 40 in uc2) with clock corners at 10 and 16 ns, uc1
+          cut to 285 µs and uc2 to 292 µs
+        - whole records, CI's samples 1 and 2: uc1 283 / 300 / 281, uc2
+          300 / 311 / 293
+        - uc1 153 and 154, 153 and 153, 153 and 153 ones at 21.217 and 21.084,
+          13.571 and 13.490, 36.313 and 36.167 µA; uc2 127 and 128, 128 and 128,
+          128 and 128 at 21.224 and 21.099, 13.578 and 13.495, 36.325 and
+          36.179 µA
+        - 24 of 24
 
    Also tried and not kept, over 0 to 30 µs at tt unless said:
 
@@ -375,13 +416,50 @@ A record cost 530 Newton iterations a cycle
    wall) with row 7 against 139.4 (2.32 core-minutes, 140 s wall) on the tree,
    three whole-process runs of each taken in turn, ratio 0.74 to 0.86, for
    26,491 against 33,755 iterations.
-   *Result*: no change is kept. Each of the three rows taken through ``make
-   robust`` stopped one or two of its 24 records, and row 7 stopped in the
-   comparator's output chain, as the nominal uc1 record at ss_cold does on the
-   tree. We found no way to half the cost on the present circuit: the points
-   that remain are the edges', where the truncation bound or breakpoints must
-   hold the step near 0.5 ns while the clock generator and the comparator
-   switch.
+   *Result*: row 8 is kept. Rows 5 to 7 each stopped one or two of the 24
+   records of ``make robust``; row 8 stopped none, and no record of CI's
+   samples stopped. Row 3 alone, without the clock corners, also completed 24
+   of 24, but its ff_hot records read 36.2 to 40.9 µA against 34.9 to 36.8 µA,
+   the balance point of the entry below. With four corners (10, 14, 18 and
+   22 ns) the records read the same as with two, for 9 % more iterations in
+   20 µs at tt. On CI's samples 1 and 2 (tree a06ef7a, 8 cores, Intel(R)
+   Xeon(R) Processor @ 2.00GHz (KVM)) row 8 reads the same count, or one
+   apart, in every record, and the supply within 0.1 µA:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Record
+        - Iterations a cycle, tree
+        - Iterations a cycle, row 8
+        - Device evaluations a cycle, row 8
+      * - uc1 tt / ss_cold / ff_hot
+        - 527 / 557 / 491
+        - 283 / 300 / 281 (0.54 / 0.54 / 0.57)
+        - 87,300 / 92,500 / 86,600
+      * - uc2 tt / ss_cold / ff_hot
+        - 543 / 576 / 507
+        - 300 / 311 / 293 (0.55 / 0.54 / 0.58)
+        - 92,600 / 95,900 / 90,200
+
+   That is 0.54 to 0.58 of the tree's cost a cycle, and 0.52 to 0.56 of a whole
+   record, since the records now end with their windows. Half is not reached
+   (``record_cpu``). Further steps each cost accuracy or robustness: reltol
+   3e-3 with trtol 80 stopped at 1.96 µs in the power-up, a 100 ns step stopped
+   records there before (rows 2 and 5), and vntol and abstol save 3 %.
+
+Comparator output chain with node capacitors
+   *Symptom*: under the tolerances of row 3 of the entry above, records stop
+   in the comparator's output chain, as the nominal uc1 record at ss_cold does
+   on the tree (entry "Records ended in NaN as phase 1 started").
+   *Attempt*: a scratch netlist with 1 µm long devices in the set and reset
+   inverters, the latch's set and reset devices and the output inverters, and
+   24 fF of cap_cmim on SET, RESET, LATQ, LATQB, Q, QB and DOUT, so that no
+   stage's gain would cascade within one Newton step. ``make robust`` with row
+   3's tolerances completed 23 of 24 (ss_cold sample 8 stopped at 24.43 µs,
+   14.7 ns after a rising CLK edge), against 24 of 24 on the tree, and the
+   supply read up to 1.8 µA higher at tt.
+   *Result*: not kept. The condition is not found yet.
 
 The comparator stayed at its balance point
    *Symptom*: some cycles drew 20 to 40 pC more from VDD than their neighbours. In

@@ -293,9 +293,11 @@ cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
        integrator 2's sampling network and a decision from the bench. Cheaper
        block decks for the model bench (OTA gain sweep, comparator offset
        search, settling run). Faults aimed at the cheapest row that sees them.
-       The records' cost counted as device evaluations per cycle.
+       The records' cost counted as device evaluations per cycle, and cut
+       by looser tolerances with breakpoints where the comparator
+       regenerates. A shorter ``int1_gain`` record.
      - ``.ci/run`` core-minutes against the old tree's on one machine
-       (doc/results/ci_cost.rst): 292.6 against 340.8
+       (doc/results/ci_cost.rst)
      - open
    * - 27
      - Two thirds of 346.6 core-minutes is 231, at least 115 minutes on 2 cores
@@ -314,8 +316,8 @@ cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
      - A record's cost is stated as device evaluations per simulated cycle
        (Newton iterations times MOS devices), with half of the old tree's count
        as the target.
-     - ``record_cpu`` in signoff/pending; the records print their Newton
-       iterations
+     - ``record_cpu`` in signoff/pending, 0.54 to 0.58 of the old count at
+       reltol 2e-3 and trtol 40; the records print their Newton iterations
      - open
    * - 29
      - All three circuit faults patched cells/bias.sch. Once the bias is drawn,

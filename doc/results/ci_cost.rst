@@ -184,3 +184,72 @@ at ss, -40 C, sample 10 (design notes, "Integrator-1 gain broken in two samples
 at ss, -40 C"). The fixture's order was then put back, which changes no bench's
 cost. A run on 2 cores was not made: at this cost it would need about two and
 a half hours.
+
+Records and the integrator-1 gain bench
+---------------------------------------
+
+The modulator fixture now runs at reltol 2e-3 and trtol 40 with a 50 ns
+maximum step, and two breakpoints on the clock's high level hold the step
+short while the comparator regenerates (design notes, "A record cost 530
+Newton iterations a cycle", row 8). uc1 ends at 285 µs and uc2 at 292 µs, just
+after their windows. CI's records, samples 1 and 2, were run with
+``signoff sim`` on this machine and set against the 8-core CI run of a06ef7a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Figures, before
+     - Figures, after
+     - Newton iterations, before
+     - Newton iterations, after
+   * - uc1 tt
+     - 154, 154 ones; 21.170, 21.006 µA
+     - 154, 153; 21.217, 21.084 µA
+     - 154,736; 160,638
+     - 86,278; 79,161
+   * - uc1 ss_cold
+     - 153, 154; 13.535, 13.503 µA
+     - 153, 153; 13.571, 13.490 µA
+     - 170,798; 162,575
+     - 88,140; 87,160
+   * - uc1 ff_hot
+     - 153, 154; 36.345, 36.076 µA
+     - 153, 153; 36.313, 36.167 µA
+     - 145,955; 147,698
+     - 83,503; 80,517
+   * - uc2 tt
+     - count 128, 128; 21.209, 21.050 µA
+     - 127, 128; 21.224, 21.099 µA
+     - 163,984; 169,366
+     - 92,907; 86,785
+   * - uc2 ss_cold
+     - 127, 129; 13.567, 13.483 µA
+     - 128, 128; 13.578, 13.495 µA
+     - 181,220; 172,474
+     - 94,128; 91,997
+   * - uc2 ff_hot
+     - 128, 128; 36.263, 36.179 µA
+     - 128, 128; 36.325, 36.179 µA
+     - 155,710; 155,612
+     - 87,413; 87,624
+
+``make robust`` completed 24 of 24 records (idd 20.06 to 21.31, 12.65 to
+13.67 and 34.95 to 36.40 µA at tt, ss_cold and ff_hot). The agreement bench at
+tt reads 0, and its two planted faults 0.199 and 0.398, as before. The nominal
+robust deck at tt, pinned to one core, three whole-process runs of each form in
+turn after one warm-up: 71.5 against 132.1 core-seconds (medians, ratio 0.544,
+0.497 to 0.646 pair by pair), 18,484 against 33,755 Newton iterations, 21.08
+against 21.01 µA.
+
+``int1_gain`` ramps the supplies in 0.5 µs and ends at 9.29 µs, so the fit
+takes edges 5 to 10 (design notes, "Half-length gain record"). At tt, 125 C,
+nominal, through ``signoff sim`` pinned to one core while another ran other
+simulations, three runs of each in turn: 27.2 against 41.2 core-seconds
+(medians, ratio 0.566), 8,058 against 16,248 Newton iterations of its 230 MOS
+devices. Over the six nominal cases the gain moved by -3.8e-5 to +2.6e-5; on
+mismatch samples by up to 8.8e-5, where both records sit within 6.1e-5 of a
+record at chgtol 1 fC.
+
+The offset bench keeps its own tolerances: at the records' chgtol and step cap
+its samples moved by up to 0.33 mV (design notes, "Offset depends on reltol").

@@ -205,7 +205,7 @@ after their windows. CI's records, samples 1 and 2, were run with
      - Newton iterations, after
    * - uc1 tt
      - 154, 154 ones; 21.170, 21.006 µA
-     - 154, 153; 21.217, 21.084 µA
+     - 153, 154; 21.217, 21.084 µA
      - 154,736; 160,638
      - 86,278; 79,161
    * - uc1 ss_cold

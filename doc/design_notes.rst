@@ -442,6 +442,13 @@ A record cost 530 Newton iterations a cycle
         - 300 / 311 / 293 (0.55 / 0.54 / 0.58)
         - 92,600 / 95,900 / 90,200
 
+   Without mismatch, row 8 reads 154, 154 and 153 ones in uc1 (21.082, 13.493
+   and 36.109 µA) and a count of 128 in uc2 at ss_cold and ff_hot. The nominal
+   uc1 record at ss_cold, which stopped on the tree, now completes, and the
+   nominal uc2 record at tt, which completed on the tree, stops at 69.34 µs,
+   7.8 ns after the 72nd rising CLK edge, as the comparator decides. One
+   nominal record of six stops either way (entry "Records ended in NaN as
+   phase 1 started").
    That is 0.54 to 0.58 of the tree's cost a cycle, and 0.52 to 0.56 of a whole
    record, since the records now end with their windows. Half is not reached
    (``record_cpu``). Further steps each cost accuracy or robustness: reltol

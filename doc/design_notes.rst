@@ -552,6 +552,15 @@ Records ended in NaN as phase 1 started
    and LATQB (a scratch copy of the netlist) lowered SET's largest step from 1.13
    to 1.27 V to 0.81 to 1.10 V, and Q still moved by 1.12 to 1.30 V, so that much
    does not hold the chain. The output chain stays open.
+   At reltol 2e-3 and trtol 40 (entry "A record cost 530 Newton iterations a
+   cycle", row 8) the nominal uc2 record at tt stops at 69.3435 µs, 7.6 ns
+   after a rising CLK edge. After the breakpoint at the end of the clock's rise
+   the step doubled to 2.25 ns, and within that one step ENABLE1 rose from 0.36
+   to 0.74 V, DELAY1B fell from 1.17 to 0.17 V, DELAY1 and P1 rose to 1.1 V, and
+   the comparator's tail fell from 0.54 to 0.22 V as it began to evaluate. At
+   chgtol 100 fC no node of the clock generator or comparator, the delay
+   capacitors included, bounds the step. The reproducer is that record (the
+   deck of ``signoff sim signoff/emmsd.toml uc2 --corner tt --samples 0``).
 
 Comparisons in ngspice control blocks
    *Symptom*: uc2 printed a count of 0 and left files named ``half`` behind.

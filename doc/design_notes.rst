@@ -561,6 +561,13 @@ Records ended in NaN as phase 1 started
    chgtol 100 fC no node of the clock generator or comparator, the delay
    capacitors included, bounds the step. The reproducer is that record (the
    deck of ``signoff sim signoff/emmsd.toml uc2 --corner tt --samples 0``).
+   Sine records stop sooner at these tolerances. A -6 dBFS, 1 kHz sine through
+   the whole modulator (the nominal uc1 deck with a sine input, 3136 cycles)
+   stopped after 1604 cycles at tt, 27 C (3.9 ns after a rising CLK edge),
+   618 cycles at ss, 1.14 V, 125 C and 712 cycles at ss, 1.14 V, -40 C (12.4
+   and 12.5 ns after one), where records at the tree's tolerances ran 3066 and
+   1675 cycles at tt and ss, 125 C. The condition is the same, and it is the
+   circuit's to remove: a record at any tolerance meets it sooner or later.
 
 Comparisons in ngspice control blocks
    *Symptom*: uc2 printed a count of 0 and left files named ``half`` behind.

@@ -565,9 +565,10 @@ Records ended in NaN as phase 1 started
    the whole modulator (the nominal uc1 deck with a sine input, 3136 cycles)
    stopped after 1604 cycles at tt, 27 C (3.9 ns after a rising CLK edge),
    618 cycles at ss, 1.14 V, 125 C and 712 cycles at ss, 1.14 V, -40 C (12.4
-   and 12.5 ns after one), where records at the tree's tolerances ran 3066 and
-   1675 cycles at tt and ss, 125 C. The condition is the same, and it is the
-   circuit's to remove: a record at any tolerance meets it sooner or later.
+   and 12.5 ns after one). At the tree's tolerances the same records ran 3066
+   and 1675 cycles at tt and ss, 125 C, and through at ss, -40 C (review of
+   the signed-off circuit, section 2). The condition is the same, and it is
+   the circuit's to remove: a record at any tolerance meets it sooner or later.
 
 Comparisons in ngspice control blocks
    *Symptom*: uc2 printed a count of 0 and left files named ``half`` behind.

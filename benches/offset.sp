@@ -44,12 +44,12 @@ xcwp2pb p2pb 0 cparasitic C=15f
 xcwp2n p2n 0 cparasitic C=15f
 xcwp2nb p2nb 0 cparasitic C=15f
 
-* DECISION PATTERN 0 1 0 1, WITH 0 0 AT CYCLES 22 AND 23
+* DECISION PATTERN 0 1 0 1, WITH 0 0 AT CYCLES 14 AND 15
 * The leak of int1 biases the count by its mean state, so the post script
-* reads a window on each side of cycle 23 and interpolates to zero state. The
+* reads a window on each side of cycle 15 and interpolates to zero state. The
 * repeated decision lifts the state by one reference step between them.
 vtoggle toggle 0 pulse(0 {vdd} {period+30n} 2n 2n {period-2n} {2*period})
-vslip slip 0 pwl(0 0 {23*period+30n} 0 {23*period+32n} {vdd})
+vslip slip 0 pwl(0 0 {15*period+30n} 0 {15*period+32n} {vdd})
 xslip ds toggle slip vdig 0 sg13g2_xor2_1
 
 .control
@@ -57,7 +57,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dclk) v(d) v(o1p) v(o1n) v(vrefp) v(vrefn)
-tran 20n 31u uic
+tran 20n 23.2u uic
+rusage traniter accept rejected
 let dout = v(d)
 wrdata dout.txt v(vdd) v(dclk) dout v(o1p) v(o1n) v(vrefp) v(vrefn)
 .endc

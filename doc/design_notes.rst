@@ -47,8 +47,12 @@ Slow start of VCMI
    -0.45 mV over cycles 8 to 24 at tt, and was still settling at ff_hot.
    *Cause*: VCMI settles from 0.37 to 0.30 V over about 20 µs, and the
    summing-node common mode follows it.
-   *Fix*: the first window starts at edge 17. Starting at 9 would read 0.03 to
-   0.05 mV more negative.
+   *Fix*: the first window started at edge 17. It now starts at edge 9, with
+   the repeated decision at cycles 14 and 15, for a quarter fewer Newton
+   iterations. At tt samples 1 to 5 move by -0.035 to +0.017 mV and stay
+   within 0.04 mV of the modulator record, the nominal figures at tt, ss_cold
+   and ff_hot move by -0.029, -0.017 and -0.028 mV, and the 20-sample sigma
+   reads 0.98023 against 0.98269 mV.
 
 Offset depends on reltol
    *Symptom*: at reltol 1e-4 sample 1 reads -0.396 mV on integrator 1 alone

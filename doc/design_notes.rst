@@ -97,6 +97,10 @@ Half-length gain record
    ramp saves nothing. A tolerance set with ``option`` between ``stop`` and
    ``resume`` did not change the step count, so one tolerance holds for a
    whole run.
+   The same short record for ``int2_gain`` (0.5 µs ramp, 9.29 µs) moved its
+   gain by at most 3.8e-5 at the six nominal cases, but its pole at ff, -40 C
+   from 0.999705 to 0.999922 (leak 295 against 78 ppm), so integrator 2's
+   bench keeps its 20 µs record.
 
 Common mode sets the skipped edges
    *Symptom*: the first fitted residuals of ``int1_gain`` read -50 to -125 µV.

@@ -110,11 +110,11 @@ where the row sweeps temperature.
      - Source and run
    * - SNDR
      - -6 dBFS, 1 kHz, 4 kHz band, every corner
-     - 71.6 dB (ss, 125 C)
+     - 72.2 dB (ss, 125 C)
      - 76.0 dB
-     - 77.8 dB (tt, -40 C)
+     - 77.4 dB (tt and ff, -40 C)
      - at least 70 dB
-     - model, ``model`` bench, CI (typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100, before the capacitance and noise decks were merged)
+     - model, ``model`` bench, CI run of a07d12c (typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100, before the capacitance and noise decks were merged)
    * - Ones density, use case 1
      - 100 mV DC, 256 cycles after 32, two mismatch samples a corner
      - 0.5977 (153)
@@ -124,18 +124,18 @@ where the row sweeps temperature.
      - transistors, integrator 1 extracted, ``uc1``, CI
    * - Test count, use case 2
      - input shorted, 256 cycles after 32, two mismatch samples a corner
-     - 127 (ss)
+     - 127 (tt)
      - 128
-     - 129 (ss)
+     - 128
      - 124 to 132
-     - transistors, integrator 1 extracted, ``uc2``, CI
+     - transistors, integrator 1 extracted, ``uc2``, CI run of a07d12c
    * - Analog supply current
      - tt, 1.2 V, 27 C, clock and reference excluded
-     - 21.0 µA
+     - 21.1 µA
      -
      - 21.2 µA
      - at most 30 µA
-     - transistors, integrator 1 extracted, ``uc1``, CI
+     - transistors, integrator 1 extracted, ``uc1``, CI run of a07d12c
    * - Analog supply current at the corners
      - ss, 1.14 V, -40 C and ff, 1.32 V, 125 C
      - 13.5 µA (ss)
@@ -192,7 +192,7 @@ where the row sweeps temperature.
      -
      - stretch: at most 1.5 mV
      - transistors, integrator 1 extracted with its clock generator, bias and
-       test mux, ``offset``, CI run of a06ef7a
+       test mux, ``offset``, 20 samples on this tree (0.98023 mV)
    * - Model against transistors
      - ones density of use case 1, tt
      -
@@ -249,12 +249,15 @@ Limitations
 - The SNDR is that of the real-number model. Its noise is an estimate from
   ``.noise``, because ngspice has no periodic noise analysis, and the model has
   no mismatch (doc/model.rst).
-- The stretch SNDR of 76 dB is missed at three of six cases (71.6 dB at ss,
+- The stretch SNDR of 76 dB is missed at three of six cases (72.2 dB at ss,
   1.14 V, 125 C).
 - Only integrator 1 is drawn.
-- One 300-cycle transistor record costs 153,500 to 171,200 device
-  evaluations a simulated cycle (Newton iterations times its 308 MOS
-  devices, nominal records of tree a33099c), against a target of half of
-  that (signoff/pending, ``record_cpu``). On an 8-core Intel(R) Xeon(R)
-  Processor @ 2.00GHz one uc1 record took 8.7 to 10.2 minutes of one core
-  and one uc2 record 8.6 to 11.8 (doc/results/ci_cost.rst, old tree).
+- One 300-cycle transistor record costs 86,600 to 95,900 device evaluations
+  a simulated cycle (Newton iterations times its 308 MOS devices, CI's
+  mismatch samples), 0.54 to 0.58 of the count before, against a target of
+  half (signoff/pending, ``record_cpu``). On an 8-core Intel(R) Xeon(R)
+  Processor @ 2.00GHz a record takes 5 to 6 minutes of one core, against 8.7
+  to 11.8 before (doc/results/ci_cost.rst).
+- Records still stop now and then with NaN as the comparator decides, and
+  -6 dBFS sine records stop within 618 to 1604 cycles (signoff/pending,
+  ``record_stops``).

@@ -27,7 +27,7 @@ needs is not built yet (it then stands in ``signoff/pending``).
        of output voltage.
      - ``ota1_dc`` prints ``gain_swing_db`` beside ``gain_db``; ``ota1_gain`` row
        at ss_cold with 125 C; the model's gain table, which sets the SNDR's
-       worst case (71.6 dB at ss, 125 C in the last CI run)
+       worst case (72.2 dB at ss, 125 C in the CI run of a07d12c)
      - run
    * - 2
      - About 33 long transistor runs in CI would take 25 to 75 minutes on 8 cores
@@ -55,8 +55,8 @@ needs is not built yet (it then stands in ``signoff/pending``).
      - minor
      - Cs raised to 0.75 pF (375 fF unit), flicker allocated 12 µVrms with about
        50 µm² per input device.
-     - Model's ``sndr_stretch`` row with noise from ``.noise``: 74.6 dB at ff,
-       125 C and 71.6 dB at ss, 125 C, so the stretch is still missed (signoff/pending)
+     - Model's ``sndr_stretch`` row with noise from ``.noise``: 74.8 dB at ff,
+       125 C and 72.2 dB at ss, 125 C, so the stretch is still missed (signoff/pending)
      - run
    * - 5
      - At exactly 50 dB the gain error 1/(A beta) is 0.53 to 0.58 %, which with

@@ -253,3 +253,67 @@ record at chgtol 1 fC.
 
 The offset bench keeps its own tolerances: at the records' chgtol and step cap
 its samples moved by up to 0.33 mV (design notes, "Offset depends on reltol").
+
+This work on 2 cores
+--------------------
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone of a07d12c, with the old
+tree's own ``.ci/run`` on two other cores and single simulations on the rest:
+exit 0, SIGNOFF PASS for both configurations, 4 of 4 faults caught, 99.5
+minutes of wall time and 187.5 core-minutes, 55 % of the old tree's 340.8.
+Each bench's share, summed as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - uc2
+     - 6
+     - 34.5
+   * - uc1
+     - 6
+     - 33.5
+   * - offset
+     - 20
+     - 28.4
+   * - int1_gain
+     - 60
+     - 24.0
+   * - model (block simulations)
+     - 48
+     - 18.6
+   * - fault clockgen_p2pb_gate (int1_step)
+     - 6
+     - 15.4
+   * - fault emmsd_input_swap (agree)
+     - 9
+     - 8.4
+   * - int1_step
+     - 6
+     - 8.1
+   * - int1_dc (signoff/int1.toml)
+     - 6
+     - 7.5
+   * - fault emmsd_cmp_swap (agree)
+     - 9
+     - 7.4
+   * - agree (block simulations and a uc1 record)
+     - 9
+     - 6.4
+   * - ota1_dc, ota_loop, bias_start
+     - 18
+     - 3.5
+
+The planted slip in the clock generator slows ``int1_step`` to about twice its
+clean run. The model's SNDR at ss, 125 C read 72.225 against 71.604 dB before,
+from int1_gain's shorter record alone: the fitted gain there moved from
+0.499335 to 0.499315 and every other parameter stayed the same.
+
+Since that run the offset bench reads its first window at edge 9 and ends at
+23.2 µs (design notes, "Slow start of VCMI"). tt sample 1, pinned to one core,
+three whole-process runs of each deck in turn after one warm-up: 60.9 against
+81.5 core-seconds (medians, ratio 0.727, 0.644 to 0.791 pair by pair), 21,007
+against 28,164 Newton iterations. That takes about 7 of the offset's 28
+minutes off the run above.

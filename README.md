@@ -44,26 +44,24 @@ parameters come from the model bench's own block simulations at that corner
 judged on the extracted netlist, although signoff labels every analog row "met on
 the schematic" because the rest of each bench is schematic.
 
-The table is `spec/table.md` of `.ci/run` on a clean clone of a33099c, run on 2
+The table is `spec/table.md` of `.ci/run` on a clean clone of a07d12c, run on 2
 cores of an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz: `signoff/emmsd.toml` and
-`signoff/int1.toml` both gave SIGNOFF PASS, with every figure equal to the run
-of that tree named in earlier notes. Since then the offset row runs on
-integrator 1 alone and the planted faults moved (figures below, from the
-clean-clone run of a06ef7a on 8 cores of the same machine). That run had the
-integrator-1 fixture in another netlist order, which drew other mismatch values
-and moved int1_gain, int1_step and the SNDR's best case; its int1_gain row
-failed, and the order was put back (Simulation time).
+`signoff/int1.toml` both gave SIGNOFF PASS with every planted fault caught. The
+model's SNDR moved from the run before (71.604 to 72.225 dB at ss, 125 C) with
+int1_gain's shorter record, which moved the fitted gain there from 0.499335 to
+0.499315 and no other parameter. The offset bench then moved its first window
+(Simulation time), and its 20 samples read a sigma of 0.98023 mV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.803 | met on the schematic |
+| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.414 | met on the schematic |
 | integrator-1 OTA DC gain (extracted) | at least 50 | 57.1 | dB | ss_cold temp=125 | 57.1 | 64.603 | met on the schematic |
 | integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.02571 | % | ss_cold temp=-40 | 0.0019788 | 0.02571 | met on the schematic |
-| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49916 |  | ss_cold temp=125 sample 2 | 0.49916 | 0.50043 | met on the schematic |
-| ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | ss_cold sample 1 | 0.59766 | 0.60156 | met on the schematic |
-| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 127 |  | ss_cold sample 1 | 127 | 129 | met on the schematic |
-| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 21.17 | uA | tt sample 1 | 21.006 | 21.17 | met on the schematic |
-| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.60156 |  | tt sample 1 | 0.60156 | 0.60156 | met on the schematic |
+| integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49917 |  | ss_cold temp=125 sample 2 | 0.49917 | 0.50045 | met on the schematic |
+| ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
+| test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 127 |  | tt sample 1 | 127 | 128 | met on the schematic |
+| analog supply current, bench clock and reference excluded (transistors) | at most 30 | 21.217 | uA | tt sample 1 | 21.084 | 21.217 | met on the schematic |
+| ones density of the telemetry conversion at typical (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
 | OTA differential loop phase margin in its integrator's feedback network, worst of both integrators | at least 60 | 67.362 | deg | ff_hot temp=125 | 67.362 | 73.293 | met on the schematic |
 | OTA common-mode feedback loop phase margin, worst of both integrators | at least 45 | 63.002 | deg | ff_hot temp=-40 | 63.002 | 82.052 | met on the schematic |
 | bias current 20 us after a 10 us supply ramp from 0 V, over its value when started by force | at least 0.95, at most 1.05 | 1 |  | tt temp=125 | 1 | 1 | met on the schematic |
@@ -72,15 +70,15 @@ failed, and the order was put back (Simulation time).
 | worst setup slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 398.23 | ns | tt | 398.23 | 398.23 | met |
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
 | detailed-route violations of the controller in the kit's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 71.604 | dB | ss_cold temp=125 | 71.604 | 77.803 | missed on the schematic (stretch) |
-| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.98466 | mV | tt, sigma of 20 samples | 0.98466 | 0.98466 | met on the schematic (stretch) |
+| SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.414 | missed on the schematic (stretch) |
+| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.98269 | mV | tt, sigma of 20 samples | 0.98269 | 0.98269 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| SNDR at -6 dBFS by corner | 77.8 and 74.0 dB at tt (-40 C, 125 C), 75.9 and 71.6 dB at ss_cold, 77.4 and 74.6 dB at ff_hot; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
-| Stretch SNDR of 76 dB | missed at three of six cases, worst 71.6 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
+| SNDR at -6 dBFS by corner | 77.4 and 73.8 dB at tt (-40 C, 125 C), 75.9 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
+| Stretch SNDR of 76 dB | missed at three of six cases, worst 72.2 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
 | Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
 | OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
@@ -91,8 +89,8 @@ Other figures, each from the run named:
 | Clock generator | 50 transistors, four of them MOS capacitors on the delay nodes, no resistor or capacitor; 1.39 µA at tt | cells/clockgen.sch; schematic, `signoff sim ... clockgen --corner tt --samples 0` |
 | Comparator decision at 0.25 mV overdrive | 9.3 ns at tt, 12.0 ns at ss_cold, 8.6 ns at ff_hot | schematic, `signoff sim ... comparator --corner C --samples 0` |
 | Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
-| Ones density, use case 1 | 154 of 256 (0.6016) in both tt samples, 153 and 154 at ss_cold and at ff_hot | extracted int1, CI run, uc1 samples 1 and 2 |
-| Analog supply current | 21.0 and 21.2 µA at tt (at most 30); 13.5 µA at ss_cold; 36.1 and 36.3 µA at ff_hot | extracted int1, CI run, uc1 |
+| Ones density, use case 1 | 153 and 154 of 256 (0.5977 and 0.6016) at tt, 153 in both samples at ss_cold and at ff_hot | extracted int1, CI run, uc1 samples 1 and 2 |
+| Analog supply current | 21.1 and 21.2 µA at tt (at most 30); 13.5 and 13.6 µA at ss_cold; 36.2 and 36.3 µA at ff_hot | extracted int1, CI run, uc1 |
 | Test count, use case 2 | 128 at tt and ff_hot, 127 and 129 at ss_cold, pass and done high | extracted int1, CI run, uc2 at every corner |
 | Input-referred offset | -2.27 to +1.67 mV over 20 samples, sigma 0.983 mV; five samples within 0.040 mV of the modulator record at tt, and nominal figures within 0.001 mV at every corner | extracted int1 alone with its clock generator, bias, test mux and integrator 2's sampling network, offset at tt in the a06ef7a run |
 | Controller | 0 failed checks of 44,124 (testbench) and 290 (reset test); 219 cells, 121.6 × 121.6 µm die; setup slack 398.2 ns and hold slack 0.125 ns, worst of slow and fast with a 5 % derate; no route violation | RTL in Icarus and routed layout with OpenRCX parasitics, `ctrl_sim` and `ctrl_flow` in the signoff run (doc/controller.rst) |
@@ -114,8 +112,9 @@ Two commands do all the set-up on a fresh machine of this project's kind:
 | Tests: build from source and run the project's own tests (what `.ci/run` calls before signoff) | `make test` |
 
 `make uc1` runs the nominal record at tt on one ngspice thread. It read 154 ones
-of 256 (0.6016) at 21.005 µA on the circuit of a33099c, which this tree keeps. A record takes 8.7 to 10.2
-minutes of one core of an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz
+of 256 (0.6016) at 21.082 µA on this tree, and 154 at 21.005 µA at the records'
+earlier tolerances. A record takes 5 to 6 minutes of one core of an 8-core
+Intel(R) Xeon(R) Processor @ 2.00GHz, against 8.7 to 10.2 before
 (doc/results/ci_cost.rst).
 
 `make test` installs what the build uses (`scripts/setup.sh`), netlists the
@@ -200,44 +199,46 @@ Intel(R) Xeon(R) Processor @ 2.00GHz (KVM) as `lscpu` names it, and core-minutes
 are user plus system time. Machines of one kind differ by nearly a factor of two
 in speed, so a record's cost is also given as a count that no machine moves:
 device evaluations a simulated cycle, Newton iterations (printed by ngspice after
-every uc1, uc2 and robust transient) times the record's 308 MOS devices.
+every uc1, uc2, robust, offset and int1_gain transient) times the record's MOS
+devices (308 in uc1 and uc2).
 
 The budget is the whole CI run within 30 minutes on 8 cores and within CI's
-120-minute limit on 2 cores, and half of the old tree's core-minutes. Neither is
-met yet (`ci_cpu` and `record_cpu` in signoff/pending):
+120-minute limit on 2 cores, and the present aim is 90 minutes on 2 cores at
+half of the old tree's core-minutes. The 120-minute limit holds; the rest is
+not met yet (`ci_cpu` and `record_cpu` in signoff/pending):
 
 | Run | Cores | Wall | Core-minutes |
 |---|---|---|---|
 | `.ci/run`, clean clone of a33099c (before this work) | 2 (`taskset -c 0,1`) | 181.0 min | 340.8 |
-| `.ci/run`, clean clone of a06ef7a (this work, fixture in its new order) | 8 | 53.6 min | 292.6 |
+| `.ci/run`, clean clone of a06ef7a (offset row, block decks, faults) | 8 | 53.6 min | 292.6 |
+| `.ci/run`, clean clone of a07d12c (records and int1_gain cut as well) | 2 (`taskset -c 0,1`) | 99.5 min | 187.5 |
 
-The second run had other jobs beside it for its first minutes and failed one
-mismatch sample of `int1_gain` (design notes, "Integrator-1 gain broken in two
-samples at ss, -40 C"); the fixture's order was then put back, which changes
-no bench's cost. Each bench's share, summed over its runs from their start and
-end times, so that waiting for a core counts too (doc/results/ci_cost.rst has
-the old tree's table):
+Both 2-core runs had other simulations on the remaining cores; the last one
+ran beside the old tree's own CI on two of them. a07d12c gave SIGNOFF PASS for
+both configurations with every fault caught. Each bench's share of that run,
+summed over its runs from their start and end times, so that waiting for a core
+counts too (doc/results/ci_cost.rst has the old tree's table):
 
-| Bench | Runs | Minutes, old tree on 2 cores | Minutes, this work on 8 cores |
+| Bench | Runs | Minutes, a33099c | Minutes, a07d12c |
 |---|---|---|---|
-| uc2 | 6 | 60.2 | 75.3 |
-| uc1 | 6 | 55.3 | 64.5 |
-| int1_gain | 60 | 35.7 | 53.1 |
-| offset | 20 | 86.6 | 33.6 |
-| model (block simulations) | 48 | 26.5 | 26.6 |
-| agree | 1 | 15.1 | 14.4 |
-| faults | | 49.9 | 33.0 |
-| int1_step, ota1_dc, ota_loop, bias_start | 24 | 16.1 | 15.2 |
+| uc2 | 6 | 60.2 | 34.5 |
+| uc1 | 6 | 55.3 | 33.5 |
+| offset | 20 | 86.6 | 28.4 |
+| int1_gain | 60 | 35.7 | 24.0 |
+| model (block simulations) | 48 | 26.5 | 18.6 |
+| agree | 9 | 15.1 | 6.4 |
+| faults | | 49.9 | 31.2 |
+| int1_step, ota1_dc, ota_loop, bias_start | 24 | 16.1 | 11.6 |
+| int1_dc (signoff/int1.toml) | 6 | not listed | 7.5 |
 
-The 8-core run shares each core's memory with more runs at once, so its minutes
-are higher for the same work (int1_gain's 60 unchanged runs: 53.1 against 35.7).
-The offset row now runs on integrator 1 alone (84 to 98 core-seconds a sample
-against 214 to 230 for the modulator record, on one core). The OTA gain sweep,
-the comparator's offset search and the settling run cost 35, 56 and 21 % fewer
-Newton iterations with the same figures (doc/results/ci_cost.rst). The records
-are unchanged: a nominal record costs 153,500 to 171,200 device evaluations a
-cycle, and the best attempt to cut it (24 to 27 % fewer) stopped one record of
-`make robust` (design notes, "A record cost 530 Newton iterations a cycle").
+The records run at reltol 2e-3 and trtol 40 with a 50 ns step cap and two
+breakpoints where the comparator regenerates: 0.54 to 0.58 of the old device
+evaluations a cycle, the same counts within one and the supply within 0.1 µA
+(design notes, "A record cost 530 Newton iterations a cycle"). `int1_gain` fits
+a 9.29 µs record in place of 20 µs, and the offset bench reads its first window
+at edge 9 in place of 17 (design notes, "Half-length gain record" and "Slow
+start of VCMI"). At these tolerances records still stop now and then as the
+comparator decides, as they did before (`record_stops`).
 
 ## Layout of the tree
 

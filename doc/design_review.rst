@@ -306,7 +306,8 @@ cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
      - major
      - The aim is half of the old tree's core-minutes, measured on one machine,
        and a final CI run on 2 cores within 90 minutes.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone: 187.5 core-minutes
+       and 99.5 minutes for a07d12c, within CI's limit but over both aims
      - open
    * - 28
      - A record budget in minutes, set on the faster machine, allows about 9

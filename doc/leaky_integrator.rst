@@ -36,7 +36,8 @@ How the bench measures them
 whole of integrator 2 as load) with a fixed decision pattern 1 0 1 1 0 and a
 0.1 V input, and ``scripts/leaky_fit.py`` fits the recursion above to the
 differential state at each DCLK edge by least squares. It prints ``gain``
-(alpha gamma), ``pole`` (gamma eta), ``leak_ppm`` and the fitted offset. The
+(alpha gamma), ``pole`` (gamma eta), ``leak_ppm``, the fitted offset and the
+gain's standard error from the residual. The
 bench ``int_cap`` gives Cs and Cp, and so ``share1`` = Cp/Cs, from an AC analysis
 of three static copies of int1 at the same corner, with their outputs held and
 their OTAs unbiased (and ``share2`` from three copies of int2). Both benches hold

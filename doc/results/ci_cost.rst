@@ -317,3 +317,10 @@ three whole-process runs of each deck in turn after one warm-up: 60.9 against
 81.5 core-seconds (medians, ratio 0.727, 0.644 to 0.791 pair by pair), 21,007
 against 28,164 Newton iterations. That takes about 7 of the offset's 28
 minutes off the run above.
+
+The tree with that offset bench, 154dd0e, on a clean clone with ``taskset -c
+0,1,4,5,6,7 bash .ci/run`` while the old tree's run held the other two cores:
+exit 0, SIGNOFF PASS for both configurations, 4 of 4 faults caught, offset
+sigma 0.98023 mV, 38.8 minutes of wall time and 186.1 core-minutes. Six runs
+at once share each core's memory, so these core-minutes are not comparable
+with the 2-core figures above. It was not run on 2 cores.

@@ -212,9 +212,13 @@ not met yet (`ci_cpu` and `record_cpu` in signoff/pending):
 | `.ci/run`, clean clone of a33099c (before this work) | 2 (`taskset -c 0,1`) | 181.0 min | 340.8 |
 | `.ci/run`, clean clone of a06ef7a (offset row, block decks, faults) | 8 | 53.6 min | 292.6 |
 | `.ci/run`, clean clone of a07d12c (records and int1_gain cut as well) | 2 (`taskset -c 0,1`) | 99.5 min | 187.5 |
+| `.ci/run`, clean clone of 154dd0e (offset bench shortened as well) | 6 | 38.8 min | 186.1 |
 
-Both 2-core runs had other simulations on the remaining cores; the last one
-ran beside the old tree's own CI on two of them. a07d12c gave SIGNOFF PASS for
+Both 2-core runs had other simulations on the remaining cores; the a07d12c run
+was made beside the old tree's own CI on two of them. The 6-core run shares
+each core's memory with more runs, so its core-minutes are higher for the same
+work and not comparable with the 2-core ones; it gave SIGNOFF PASS for both
+configurations with every fault caught. a07d12c gave SIGNOFF PASS for
 both configurations with every fault caught. Each bench's share of that run,
 summed over its runs from their start and end times, so that waiting for a core
 counts too (doc/results/ci_cost.rst has the old tree's table):

@@ -218,8 +218,8 @@ Both 2-core runs had other simulations on the remaining cores; the a07d12c run
 was made beside the old tree's own CI on two of them. The 6-core run shares
 each core's memory with more runs, so its core-minutes are higher for the same
 work and not comparable with the 2-core ones; it gave SIGNOFF PASS for both
-configurations with every fault caught. a07d12c gave SIGNOFF PASS for
-both configurations with every fault caught. Each bench's share of that run,
+configurations with every fault caught, as the a07d12c run did. Each bench's
+share of the a07d12c run,
 summed over its runs from their start and end times, so that waiting for a core
 counts too (doc/results/ci_cost.rst has the old tree's table):
 
@@ -242,7 +242,7 @@ evaluations a cycle, the same counts within one and the supply within 0.1 µA
 a 9.29 µs record in place of 20 µs, and the offset bench reads its first window
 at edge 9 in place of 17 (design notes, "Half-length gain record" and "Slow
 start of VCMI"). At these tolerances records still stop now and then as the
-comparator decides, as they did before (`record_stops`).
+comparator decides, and sooner than before (`record_stops`).
 
 ## Layout of the tree
 

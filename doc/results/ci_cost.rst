@@ -260,7 +260,10 @@ This work on 2 cores
 ``taskset -c 0,1 bash .ci/run`` on a clean clone of a07d12c, with the old
 tree's own ``.ci/run`` on two other cores and single simulations on the rest:
 exit 0, SIGNOFF PASS for both configurations, 4 of 4 faults caught, 99.5
-minutes of wall time and 187.5 core-minutes, 55 % of the old tree's 340.8.
+minutes of wall time and 187.5 core-minutes. The old tree's run beside it,
+``taskset -c 2,3`` on the clean clone of a33099c, gave SIGNOFF PASS for both
+configurations in 183.6 minutes and 342.5 core-minutes, so this work costs 55 %
+of the old tree's core-minutes on one machine at one time.
 Each bench's share, summed as above:
 
 .. list-table::

@@ -211,6 +211,7 @@ not met yet (`ci_cpu` and `record_cpu` in signoff/pending):
 |---|---|---|---|
 | `.ci/run`, clean clone of a33099c (before this work) | 2 (`taskset -c 0,1`) | 181.0 min | 340.8 |
 | `.ci/run`, clean clone of a06ef7a (offset row, block decks, faults) | 8 | 53.6 min | 292.6 |
+| `.ci/run`, clean clone of a33099c again, beside the next run | 2 (`taskset -c 2,3`) | 183.6 min | 342.5 |
 | `.ci/run`, clean clone of a07d12c (records and int1_gain cut as well) | 2 (`taskset -c 0,1`) | 99.5 min | 187.5 |
 | `.ci/run`, clean clone of 154dd0e (offset bench shortened as well) | 6 | 38.8 min | 186.1 |
 

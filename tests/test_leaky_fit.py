@@ -51,18 +51,6 @@ def run(*arguments):
     return run_script(SCRIPT, *arguments)
 
 
-def noisy_edges(pole, gain, noise):
-    """Edge samples of a leaky integrator under the pattern 1 0 1 1 0, with an error added each cycle."""
-    bits = numpy.array([1, 0, 1, 1, 0] * (len(noise) // 5 + 1))[:len(noise)]
-    state = numpy.zeros(len(noise))
-    state[0] = 0.05
-    for n in range(len(noise) - 1):
-        state[n + 1] = pole * state[n] + gain * (0.1 - 0.5 * (2 * bits[n] - 1)) + noise[n]
-    ones = numpy.ones(len(noise))
-    return {"o1p": 0.6 + state / 2, "o1n": 0.6 - state / 2, "vinp": 0.65 * ones, "vinn": 0.55 * ones,
-            "vrefp": 0.85 * ones, "vrefn": 0.35 * ones, "d": 1.2 * bits, "vdd": 1.2 * ones}
-
-
 def main():
     suite = Suite("leaky_fit")
     check = suite.check
@@ -89,7 +77,8 @@ def main():
         gains = []
         errors = []
         for _ in range(400):
-            figures = leaky_fit.fit(noisy_edges(0.999, 0.5, generator.normal(0, 20e-6, 40)), 2)
+            write_record(record, 0.999, 0.5, 0.0, noise=generator.normal(0, 20e-6, 40))
+            figures = leaky_fit.fit(leaky_fit.rising_edges(leaky_fit.read_table(record), 30e-9), 2)
             gains.append(figures["gain"])
             errors.append(figures["gain_standard_error"])
         spread = numpy.std(gains)

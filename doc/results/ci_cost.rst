@@ -192,8 +192,10 @@ The modulator fixture now runs at reltol 2e-3 and trtol 40 with a 50 ns
 maximum step, and two breakpoints on the clock's high level hold the step
 short while the comparator regenerates (design notes, "A record cost 530
 Newton iterations a cycle", row 8). uc1 ends at 285 µs and uc2 at 292 µs, just
-after their windows. CI's records, samples 1 and 2, were run with
-``signoff sim`` on this machine and set against the 8-core CI run of a06ef7a:
+after their windows. CI's records, samples 1 and 2 (schematic with integrator
+1 extracted), were run with ``signoff sim`` on this machine with the benches of
+a07d12c and set against the 8-core CI run of a06ef7a, whose circuit is the
+same:
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ Every figure below names its source: the real-number model (with parameters
 from the block simulations at that corner), the schematic, or the extracted
 layout of integrator 1, which is the only block drawn. The run that made each
 figure is named in the last column. Figures marked CI come from the whole
-``signoff run signoff/emmsd.toml`` of the last CI run (commit 94b9481), which
+``signoff run signoff/emmsd.toml`` of the last CI run (commit 2bae004), which
 gave SIGNOFF PASS.
 
 Features
@@ -109,12 +109,13 @@ where the row sweeps temperature.
      - Limit
      - Source and run
    * - SNDR
-     - -6 dBFS, 1 kHz, 4 kHz band, every corner
-     - 72.2 dB (ss, 125 C)
+     - -6 dBFS, 1 kHz, 4 kHz band; tt at 1.2 V, ss at 1.14 V and ff at 1.32 V,
+       each at -40 C and 125 C; tt and ff at 1.14 V, 125 C
+     - 70.5 dB (ff, 1.14 V, 125 C)
      - 76.0 dB
      - 77.4 dB (tt and ff, -40 C)
      - at least 70 dB
-     - model, ``model`` bench, CI run of a07d12c (typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100, before the capacitance and noise decks were merged)
+     - model, ``model`` bench, CI run of 2bae004 (rows ``sndr`` and ``sndr_low_supply``; typical from ``signoff sim signoff/emmsd.toml model --corner tt --at temp=27`` on commit 5989100, before the capacitance and noise decks were merged)
    * - Ones density, use case 1
      - 100 mV DC, 256 cycles after 32, two mismatch samples a corner
      - 0.5977 (153)
@@ -128,14 +129,14 @@ where the row sweeps temperature.
      - 128
      - 128
      - 124 to 132
-     - transistors, integrator 1 extracted, ``uc2``, CI run of a07d12c
+     - transistors, integrator 1 extracted, ``uc2``, CI run of 2bae004
    * - Analog supply current
      - tt, 1.2 V, 27 C, clock and reference excluded
      - 21.1 µA
      -
      - 21.2 µA
      - at most 30 µA
-     - transistors, integrator 1 extracted, ``uc1``, CI run of a07d12c
+     - transistors, integrator 1 extracted, ``uc1``, CI run of 2bae004
    * - Analog supply current at the corners
      - ss, 1.14 V, -40 C and ff, 1.32 V, 125 C
      - 13.5 µA (ss)
@@ -151,7 +152,7 @@ where the row sweeps temperature.
      - at least 50 dB
      - extracted, ``ota1_dc``, CI
    * - Integrator 1 settling error
-     - 400 ns after a 0.25 V step
+     - 400 ns after a 0.25 V output step (input at 0)
      -
      -
      - 0.026 % (ss, -40 C)
@@ -165,14 +166,14 @@ where the row sweeps temperature.
      - 0.495 to 0.505
      - extracted, ``int1_gain``, CI
    * - OTA loop phase margin
-     - worst of both integrators
+     - integrating phase (phase 2), worst of both integrators
      - 67.4 deg (ff, 125 C)
      -
      - 73.3 deg
      - at least 60 deg
      - schematic, ``ota_loop``, CI
    * - CMFB loop phase margin
-     - worst of both integrators
+     - integrating phase (phase 2), worst of both integrators
      - 63.0 deg (ff, -40 C)
      -
      - 82.1 deg
@@ -235,8 +236,8 @@ for the whole modulator.
 Curves
 ------
 
-The model's output spectrum at -6 dBFS, at tt, -40 C and at the worst corner
-(ss, 1.14 V, 125 C), and integrator 1's OTA gain against differential output at
+The model's output spectrum at -6 dBFS, at tt, -40 C and at ss, 1.14 V,
+125 C, and integrator 1's OTA gain against differential output at
 each corner, both from the ``model`` bench of the CI run (``make plots``):
 
 .. image:: model_spectrum.png
@@ -249,8 +250,12 @@ Limitations
 - The SNDR is that of the real-number model. Its noise is an estimate from
   ``.noise``, because ngspice has no periodic noise analysis, and the model has
   no mismatch (doc/model.rst).
-- The stretch SNDR of 76 dB is missed at three of six cases (72.2 dB at ss,
-  1.14 V, 125 C).
+- The stretch SNDR of 76 dB is missed at three of the six cases of its row
+  (72.2 dB at ss, 1.14 V, 125 C), and the model reads 71.3 and 70.5 dB with tt
+  and ff transistors at 1.14 V, 125 C.
+- In the holding phase (phase 1), where Ci alone closes integrator 2's loop
+  with a feedback factor near 1, its margins are lower than the table's, under
+  60 deg at ff (double-injection runs, not a bench of this tree).
 - Only integrator 1 is drawn.
 - One 300-cycle transistor record costs 86,600 to 95,900 device evaluations
   a simulated cycle (Newton iterations times its 308 MOS devices, CI's

@@ -27,7 +27,8 @@ needs is not built yet (it then stands in ``signoff/pending``).
        of output voltage.
      - ``ota1_dc`` prints ``gain_swing_db`` beside ``gain_db``; ``ota1_gain`` row
        at ss_cold with 125 C; the model's gain table, which sets the SNDR's
-       worst case (72.2 dB at ss, 125 C in the CI run of a07d12c)
+       lowest case (70.5 dB at ff, 1.14 V, 125 C, row ``sndr_low_supply``, in
+       the CI run of 2bae004)
      - run
    * - 2
      - About 33 long transistor runs in CI would take 25 to 75 minutes on 8 cores
@@ -271,6 +272,8 @@ Review of the signed-off circuit
 The signed-off tree was reviewed with a clean-clone CI run, the model without
 noise and copies of the use-case-1 deck. Rows 26 to 29 are the findings on CI's
 cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
+Row 30 came from model runs at the supply and temperature crossings that the
+SNDR row left out.
 
 .. list-table::
    :header-rows: 1
@@ -330,4 +333,11 @@ cost (its section 3) and on the work planned after it (its items 5.1 to 5.3).
        outputs and integrator 2's outputs crossed in the top level (caught by
        the model's agreement with the transistors).
      - the fault checks of ``signoff run signoff/emmsd.toml``
+     - run
+   * - 30
+     - The SNDR row never ran tt or ff at 1.14 V and 125 C, where integrator 1's
+       OTA has the least gain at swing.
+     - minor
+     - A locked row at both cases; the datasheet's minimum is its figure.
+     - ``sndr_low_supply``: 70.5 dB at ff
      - run

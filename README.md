@@ -44,19 +44,19 @@ parameters come from the model bench's own block simulations at that corner
 judged on the extracted netlist, although signoff labels every analog row "met on
 the schematic" because the rest of each bench is schematic.
 
-The table is `spec/table.md` of `.ci/run` on a clean clone of a07d12c, run on 2
-cores of an 8-core Intel(R) Xeon(R) Processor @ 2.00GHz: `signoff/emmsd.toml` and
-`signoff/int1.toml` both gave SIGNOFF PASS with every planted fault caught. The
-model's SNDR moved from the run before (71.604 to 72.225 dB at ss, 125 C) with
-int1_gain's shorter record, which moved the fitted gain there from 0.499335 to
-0.499315 and no other parameter. The offset bench then moved its first window
-(Simulation time), and its 20 samples read a sigma of 0.98023 mV.
+The table is `spec/table.md` of `.ci/run` on a clean clone of 2bae004, run on the
+8 cores of an Intel(R) Xeon(R) Processor @ 2.00GHz in 1950 s and 189.6
+core-minutes: `signoff/emmsd.toml` and `signoff/int1.toml` both gave SIGNOFF PASS
+with every planted fault caught. The SNDR is lowest at 1.14 V and 125 C with fast
+transistors (row `sndr_low_supply`, 70.493 dB), where integrator 1's OTA has the
+least gain at swing (41.6 dB at 0.6 V differential).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128 (model, parameters from extracted blocks) | at least 70 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.414 | met on the schematic |
+| SNDR at -6 dBFS, 1 kHz, 4 kHz band, OSR 128, at 1.14 V and 125 C (model, parameters from extracted blocks) | at least 70 | 70.493 | dB | ff_hot temp=125 vdd=1.14 | 70.493 | 71.295 | met on the schematic |
 | integrator-1 OTA DC gain (extracted) | at least 50 | 57.1 | dB | ss_cold temp=125 | 57.1 | 64.603 | met on the schematic |
-| integrator-1 output error 400 ns after a 0.25 V differential input step, of its own final value (extracted) | at most 0.1 | 0.02571 | % | ss_cold temp=-40 | 0.0019788 | 0.02571 | met on the schematic |
+| integrator-1 output error 400 ns after a 0.25 V differential output step, of its own final value (extracted) | at most 0.1 | 0.02571 | % | ss_cold temp=-40 | 0.0019788 | 0.02571 | met on the schematic |
 | integrator-1 charge-transfer gain, mismatch included (extracted) | at least 0.495, at most 0.505 | 0.49917 |  | ss_cold temp=125 sample 2 | 0.49917 | 0.50045 | met on the schematic |
 | ones density over 256 cycles after 32, 100 mV differential DC input (transistors, mismatch) | at least 0.585, at most 0.615 | 0.59766 |  | tt sample 1 | 0.59766 | 0.60156 | met on the schematic |
 | test-mode ones count over 256 cycles, input shorted to common mode, no trim (transistors, mismatch) | at least 124, at most 132 | 127 |  | tt sample 1 | 127 | 128 | met on the schematic |
@@ -71,14 +71,14 @@ int1_gain's shorter record, which moved the fitted gain there from 0.499335 to
 | worst hold slack of the routed controller, slow and fast corners, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
 | detailed-route violations of the controller in the kit's stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SNDR at -6 dBFS, 1 kHz (model) | at least 76 | 72.225 | dB | ss_cold temp=125 | 72.225 | 77.414 | missed on the schematic (stretch) |
-| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.98269 | mV | tt, sigma of 20 samples | 0.98269 | 0.98269 | met on the schematic (stretch) |
+| input-referred offset sigma, untrimmed (schematic mismatch) | at most 1.5 | 0.98023 | mV | tt, sigma of 20 samples | 0.98023 | 0.98023 | met on the schematic (stretch) |
 
 Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| SNDR at -6 dBFS by corner | 77.4 and 73.8 dB at tt (-40 C, 125 C), 75.9 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
-| Stretch SNDR of 76 dB | missed at three of six cases, worst 72.2 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43 dB at 0.6 V | model, the same run |
+| SNDR at -6 dBFS by corner | 77.4 and 73.8 dB at tt (-40 C, 125 C), 75.9 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 71.3 dB at tt and 70.5 dB at ff_hot with 1.14 V, 125 C (the lowest); 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
+| Stretch SNDR of 76 dB | missed at three of the six cases of its row, worst 72.2 dB at ss, 1.14 V, 125 C, and at tt and ff with 1.14 V, 125 C (71.3 and 70.5 dB), where integrator 1's OTA has 43.4, 42.7 and 41.6 dB at 0.6 V | model, the same run |
 | Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
 | OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
@@ -91,7 +91,7 @@ Other figures, each from the run named:
 | Comparator offset and supply current | within ±0.1 mV; 0.24 µA at tt, 0.48 µA at ff_hot | schematic, the same comparator runs |
 | Ones density, use case 1 | 153 and 154 of 256 (0.5977 and 0.6016) at tt, 153 in both samples at ss_cold and at ff_hot | extracted int1, CI run, uc1 samples 1 and 2 |
 | Analog supply current | 21.1 and 21.2 µA at tt (at most 30); 13.5 and 13.6 µA at ss_cold; 36.2 and 36.3 µA at ff_hot | extracted int1, CI run, uc1 |
-| Test count, use case 2 | 128 at tt and ff_hot, 127 and 129 at ss_cold, pass and done high | extracted int1, CI run, uc2 at every corner |
+| Test count, use case 2 | 127 and 128 at tt, 128 at ss_cold and ff_hot, pass and done high | extracted int1, CI run, uc2 at every corner |
 | Input-referred offset | -2.27 to +1.67 mV over 20 samples, sigma 0.983 mV; five samples within 0.040 mV of the modulator record at tt, and nominal figures within 0.001 mV at every corner | extracted int1 alone with its clock generator, bias, test mux and integrator 2's sampling network, offset at tt in the a06ef7a run |
 | Controller | 0 failed checks of 44,124 (testbench) and 290 (reset test); 219 cells, 121.6 × 121.6 µm die; setup slack 398.2 ns and hold slack 0.125 ns, worst of slow and fast with a 5 % derate; no route violation | RTL in Icarus and routed layout with OpenRCX parasitics, `ctrl_sim` and `ctrl_flow` in the signoff run (doc/controller.rst) |
 | Planted faults | clockgen_p2pb_gate (a gate label in the clock generator) caught by int1_settling (0.19 to 0.75 % at four of six cases); emmsd_input_swap (103 ones at tt) and emmsd_cmp_swap (256 ones) caught by the model's agreement; ctrl_window_edge by the controller's bench; int1_rppd_drop by LVS | the fault checks of the a06ef7a run (4 of 4) and of signoff/int1.toml |
@@ -214,12 +214,13 @@ not met yet (`ci_cpu` and `record_cpu` in signoff/pending):
 | `.ci/run`, clean clone of a33099c again, beside the next run | 2 (`taskset -c 2,3`) | 183.6 min | 342.5 |
 | `.ci/run`, clean clone of a07d12c (records and int1_gain cut as well) | 2 (`taskset -c 0,1`) | 99.5 min | 187.5 |
 | `.ci/run`, clean clone of 154dd0e (offset bench shortened as well) | 6 | 38.8 min | 186.1 |
+| `.ci/run`, clean clone of 2bae004 (the `sndr_low_supply` row's two model runs added) | 8 | 32.5 min | 189.6 |
 
 Both 2-core runs had other simulations on the remaining cores; the a07d12c run
-was made beside the old tree's own CI on two of them. The 6-core run shares
-each core's memory with more runs, so its core-minutes are higher for the same
-work and not comparable with the 2-core ones; it gave SIGNOFF PASS for both
-configurations with every fault caught, as the a07d12c run did. Each bench's
+was made beside the old tree's own CI on two of them. The 6- and 8-core runs
+share each core's memory with more runs, so their core-minutes are higher for
+the same work and not comparable with the 2-core ones; they gave SIGNOFF PASS
+for both configurations with every fault caught, as the a07d12c run did. Each bench's
 share of the a07d12c run,
 summed over its runs from their start and end times, so that waiting for a core
 counts too (doc/results/ci_cost.rst has the old tree's table):

@@ -251,8 +251,7 @@ Limitations
   ``.noise``, because ngspice has no periodic noise analysis, and the model has
   no mismatch (doc/model.rst).
 - The stretch SNDR of 76 dB is missed at three of the six cases of its row
-  (72.2 dB at ss, 1.14 V, 125 C), and the model reads 71.3 and 70.5 dB with tt
-  and ff transistors at 1.14 V, 125 C.
+  (72.2 dB at ss, 1.14 V, 125 C) and at the SNDR row's minimum.
 - In the holding phase (phase 1), where Ci alone closes integrator 2's loop
   with a feedback factor near 1, its margins are lower than the table's, under
   60 deg at ff (double-injection runs, not a bench of this tree).

@@ -47,9 +47,7 @@ the schematic" because the rest of each bench is schematic.
 The table is `spec/table.md` of `.ci/run` on a clean clone of 2bae004, run on the
 8 cores of an Intel(R) Xeon(R) Processor @ 2.00GHz in 1950 s and 189.6
 core-minutes: `signoff/emmsd.toml` and `signoff/int1.toml` both gave SIGNOFF PASS
-with every planted fault caught. The SNDR is lowest at 1.14 V and 125 C with fast
-transistors (row `sndr_low_supply`, 70.493 dB), where integrator 1's OTA has the
-least gain at swing (41.6 dB at 0.6 V differential).
+with every planted fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,8 +75,8 @@ Other figures, each from the run named:
 
 | Figure | Value | Source and run |
 |---|---|---|
-| SNDR at -6 dBFS by corner | 77.4 and 73.8 dB at tt (-40 C, 125 C), 75.9 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 71.3 dB at tt and 70.5 dB at ff_hot with 1.14 V, 125 C (the lowest); 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
-| Stretch SNDR of 76 dB | missed at three of the six cases of its row, worst 72.2 dB at ss, 1.14 V, 125 C, and at tt and ff with 1.14 V, 125 C (71.3 and 70.5 dB), where integrator 1's OTA has 43.4, 42.7 and 41.6 dB at 0.6 V | model, the same run |
+| SNDR at -6 dBFS by corner | 77.4 and 73.8 dB at tt (-40 C, 125 C), 75.9 and 72.2 dB at ss_cold, 77.4 and 74.8 dB at ff_hot; 71.3 dB at tt and 70.5 dB at ff_hot with 1.14 V, 125 C, the lowest, where integrator 1's OTA has 42.7 and 41.6 dB at 0.6 V; 76.0 dB at tt, 27 C | model, the CI run above; tt, 27 C from `signoff sim signoff/emmsd.toml model --corner tt --at temp=27` on commit 5989100, before the capacitance and noise decks were merged |
+| Stretch SNDR of 76 dB | missed at three of the six cases of its row, worst 72.2 dB at ss, 1.14 V, 125 C, where integrator 1's OTA has 43.4 dB at 0.6 V | model, the same run |
 | Model noise per cycle at integrator 1's input | 264 to 379 µV (23 to 33 µV in band); an estimate from `.noise` | model bench, the same run |
 | Model against transistors, use case 1 at tt | 154 and 154 ones of 256 | model and extracted int1, `agree`, the same run |
 | OTA gain at ±0.343 V a side | 34.5 dB at ss, 1.14 V, 125 C and 39.4 dB at -40 C (the limit of 50 dB holds at rest) | extracted, `signoff sim ... ota1_dc --corner ss_cold --samples 0` |
